@@ -1,0 +1,45 @@
+QUAREL carrier gap
+* Settled macro at 1.2 times the minimum drive, the carrier stopped for {gap}, then restored.
+.include circuits/quarel.spice
+.include benches/link.spice
+.include benches/trim_ties.spice
+.param vrect_start=2.0 tgap_start=3u
+
+* link, macro, off-macro parts
+xlink rfp rfn link drive={1.2 * drive_min} ton=0 trise=20n toff={tgap_start} tgap={gap}
+creservoir vrect 0 200p
+cload vout 0 100p
+iload vout 0 {iload}
+xquarel rfp rfn vrect vout pg t0 t1 t2 t3 0 quarel
+xties vrect 0 t0 t1 t2 t3 trim_ties bit0={trim0} bit1={trim1} bit2={trim2} bit3={trim3}
+.ic v(vrect)={vrect_start} v(vout)=1.1
+.include benches/nodesets.spice
+vgap_probe gap_probe 0 {gap}
+rgap_probe gap_probe 0 1meg
+.tran 0.1n {tgap_start + gap + 5u} 0 0.1n
+
+.control
+option method=gear reltol=1e-4
+save v(vrect) v(vout) v(pg) v(gap_probe)
+run
+let gap = v(gap_probe)[0]
+let tend = 3u + gap + 5u - 1n
+
+* figures after the carrier returns
+let treturn = 3u + gap + 20n
+meas tran vout_peak max v(vout) from=$&treturn to=$&tend
+let tlate = tend - 0.5u
+meas tran vout_late avg v(vout) from=$&tlate to=$&tend
+meas tran vrect_low min v(vrect) from=3u to=$&treturn
+let gap_overshoot = 100 * (vout_peak / 1.1 - 1)
+let gap_error = 100 * (vout_late / 1.1 - 1)
+
+* power good high while the output is far low
+let wrong = (v(pg) > 0.5) & (v(vout) < 0.9 * 1.1)
+let pg_wrong = vecmax(wrong)
+echo "gap_overshoot_pct = $&gap_overshoot"
+echo "gap_error_pct = $&gap_error"
+echo "vrect_low_v = $&vrect_low"
+echo "pg_wrong = $&pg_wrong"
+.endc
+.end

@@ -1,0 +1,1 @@
+* Operating-point hints for the supply core

@@ -1,0 +1,113 @@
+* Bias reference
+
+.subckt reference VRECT VSS VREF VSET VTRIP PBIAS
+
+* core PMOS mirror
+* Wide devices keep the core in moderate inversion so that the cascodes fit at 1.5 V, ss, 0 C.
+xmp1 pa pgate VRECT VRECT sg13_hv_pmos w=20u l=5u ng=2
+xmp2 pb pgate VRECT VRECT sg13_hv_pmos w=20u l=5u ng=2
+xmpc1 ngate vbp pa VRECT sg13_hv_pmos w=20u l=1u ng=2
+xmpc2 pgate vbp pb VRECT sg13_hv_pmos w=20u l=1u ng=2
+
+* core NMOS pair, ratio 1 to 4
+xmn1 na ngate VSS VSS sg13_hv_nmos w=10u l=10u ng=1
+xmn2 nb ngate ns VSS sg13_hv_nmos w=40u l=10u ng=4
+xmnc1 ngate vbn na VSS sg13_hv_nmos w=10u l=2u ng=1
+xmnc2 pgate vbn nb VSS sg13_hv_nmos w=10u l=2u ng=1
+xrs ns VSS VSS rppd w=1u l=490u b=0
+
+* output branch
+xmp3 pc pgate VRECT VRECT sg13_hv_pmos w=40u l=5u ng=4
+xmpc3 VREF vbp pc VRECT sg13_hv_pmos w=40u l=1u ng=4
+xro VREF nd VSS rppd w=1u l=800u b=0
+xmnd nd nd VSS VSS sg13_hv_nmos w=10u l=10u ng=1
+
+* NMOS cascode bias
+xmp4 pd pgate VRECT VRECT sg13_hv_pmos w=10u l=5u ng=1
+xmpc4 vbn vbp pd VRECT sg13_hv_pmos w=10u l=1u ng=1
+xmnb vbn vbn nbn VSS sg13_hv_nmos w=5u l=2u ng=1
+xrbn nbn VSS VSS rhigh w=1u l=700u b=0
+
+* PMOS cascode bias
+* The return is a resistor, not a mirror, so that the cascodes conduct before the core has started.
+xrbp VRECT npb VSS rhigh w=1u l=700u b=0
+xmpb vbp vbp npb VRECT sg13_hv_pmos w=10u l=1u ng=1
+xrbp2 vbp VSS VSS rhigh w=1u l=1400u b=0
+
+* PBIAS diode, one unit at unit density
+xmn6 ne ngate VSS VSS sg13_hv_nmos w=10u l=10u ng=1
+xmnc6 PBIAS vbn ne VSS sg13_hv_nmos w=10u l=2u ng=1
+xmpu PBIAS PBIAS VRECT VRECT sg13_hv_pmos w=1u l=8u ng=1
+
+* start-up leg
+* The pull-up is long so that it wastes well under 0.1 uA at 2 V once the core runs.
+xmsu start VSS VRECT VRECT sg13_hv_pmos w=0.15u l=60u ng=1
+xmsd start ngate VSS VSS sg13_hv_nmos w=4u l=1u ng=1
+xms1 pgate start nsr VSS sg13_hv_nmos w=1u l=1u ng=1
+xrsr nsr VSS VSS rhigh w=1u l=280u b=0
+* Kick the start node from the rail ramp, because the pull-up alone takes microseconds.
+xcst VRECT start cap_cmim w=7u l=7u
+
+* VSET and VTRIP divider, 40 equal rhigh units
+* Every unit is 330 um by 1 um. The VSET tap sits 20 units down and VTRIP one unit lower.
+xrd1 VREF dt1 VSS rhigh w=1u l=330u b=0
+xrd2 dt1 dt2 VSS rhigh w=1u l=330u b=0
+xrd3 dt2 dt3 VSS rhigh w=1u l=330u b=0
+xrd4 dt3 dt4 VSS rhigh w=1u l=330u b=0
+xrd5 dt4 dt5 VSS rhigh w=1u l=330u b=0
+xrd6 dt5 dt6 VSS rhigh w=1u l=330u b=0
+xrd7 dt6 dt7 VSS rhigh w=1u l=330u b=0
+xrd8 dt7 dt8 VSS rhigh w=1u l=330u b=0
+xrd9 dt8 dt9 VSS rhigh w=1u l=330u b=0
+xrd10 dt9 dt10 VSS rhigh w=1u l=330u b=0
+xrd11 dt10 dt11 VSS rhigh w=1u l=330u b=0
+xrd12 dt11 dt12 VSS rhigh w=1u l=330u b=0
+xrd13 dt12 dt13 VSS rhigh w=1u l=330u b=0
+xrd14 dt13 dt14 VSS rhigh w=1u l=330u b=0
+xrd15 dt14 dt15 VSS rhigh w=1u l=330u b=0
+xrd16 dt15 dt16 VSS rhigh w=1u l=330u b=0
+xrd17 dt16 dt17 VSS rhigh w=1u l=330u b=0
+xrd18 dt17 dt18 VSS rhigh w=1u l=330u b=0
+xrd19 dt18 dt19 VSS rhigh w=1u l=330u b=0
+xrd20 dt19 vdiv VSS rhigh w=1u l=330u b=0
+xrd21 vdiv VTRIP VSS rhigh w=1u l=330u b=0
+xrd22 VTRIP db1 VSS rhigh w=1u l=330u b=0
+xrd23 db1 db2 VSS rhigh w=1u l=330u b=0
+xrd24 db2 db3 VSS rhigh w=1u l=330u b=0
+xrd25 db3 db4 VSS rhigh w=1u l=330u b=0
+xrd26 db4 db5 VSS rhigh w=1u l=330u b=0
+xrd27 db5 db6 VSS rhigh w=1u l=330u b=0
+xrd28 db6 db7 VSS rhigh w=1u l=330u b=0
+xrd29 db7 db8 VSS rhigh w=1u l=330u b=0
+xrd30 db8 db9 VSS rhigh w=1u l=330u b=0
+xrd31 db9 db10 VSS rhigh w=1u l=330u b=0
+xrd32 db10 db11 VSS rhigh w=1u l=330u b=0
+xrd33 db11 db12 VSS rhigh w=1u l=330u b=0
+xrd34 db12 db13 VSS rhigh w=1u l=330u b=0
+xrd35 db13 db14 VSS rhigh w=1u l=330u b=0
+xrd36 db14 db15 VSS rhigh w=1u l=330u b=0
+xrd37 db15 db16 VSS rhigh w=1u l=330u b=0
+xrd38 db16 db17 VSS rhigh w=1u l=330u b=0
+xrd39 db17 db18 VSS rhigh w=1u l=330u b=0
+xrd40 db18 VSS VSS rhigh w=1u l=330u b=0
+
+* divider speed-up capacitors
+* The upper capacitor matches the lower one plus the VSET and VTRIP gate loads, so the tap follows VREF at once instead of settling over several microseconds on 4.7 MOhm.
+xctop VREF vdiv cap_cmim w=36u l=36u
+xcbot vdiv VSS cap_cmim w=11u l=11u
+
+* VSET soft-start
+xrf vdiv VSET VSS rhigh w=1u l=97u b=0
+xcf VSET VSS cap_cmim w=36u l=36u
+
+* wire loads
+xw1 pgate VSS cparasitic c=5f
+xw2 ngate VSS cparasitic c=5f
+xw3 vbp VSS cparasitic c=3f
+xw4 vbn VSS cparasitic c=3f
+xw5 VREF VSS cparasitic c=5f
+xw6 PBIAS VSS cparasitic c=5f
+xw7 VSET VSS cparasitic c=3f
+xw8 VTRIP VSS cparasitic c=3f
+
+.ends reference

@@ -1,0 +1,158 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the
+specification and the plan. Each finding below gives the case that failed, how
+serious it is, what was changed and which bench or run now covers it. A
+second set of cases (R17 to R19) was found later by reading the plan, and
+each was then run on the schematic.
+
+Serious findings make a binding row fail or stop a circuit or bench from
+working. Moderate findings put a margin or a corner at risk.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 30 26
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With no carrier the coil shorts RFP to RFN, and a plain cross-coupled
+       rectifier becomes two diode-connected devices in series across VRECT.
+       At 2.0 V they would draw hundreds of microamperes.
+     - serious
+     - The NMOS gates are coupled through cap_cmim and returned to VSS
+       through rhigh, so the NMOS pair is off at DC.
+     - quiescent bench (whole macro on its undriven coil), row
+       quiescent_current
+   * - R2
+     - A five-transistor OTA cannot lift its output above its tail node, so
+       at 3.0 V and 10 uA the pass device stays hard on and VOUT follows
+       VRECT.
+     - serious
+     - Current-mirror output stage that swings within 0.2 V of both rails.
+     - regulation bench at 3.0 V and 10 uA (row output_accuracy), line bench
+   * - R3
+     - A class-A amplifier slews the compensation capacitor at under
+       0.1 V/us, so start-up takes 20 us or more and VOUT overshoots while
+       the rail ramps.
+     - serious
+     - Pass gate held at VRECT until PBIAS carries current, soft-start on
+       VSET, slew enhancer on large errors.
+     - startup bench at every corner, with overshoot_pct printed
+   * - R4
+     - With strong coupling the coil peak at light load is about 1.5 times
+       that at full load, and the rail passes 3.0 V at 1.2 times minimum
+       drive.
+     - serious
+     - Weakly coupled link (k = 0.02), rail near 2.7 V in that case.
+     - startup bench (vrect_v printed), efficiency bench device voltages
+   * - R5
+     - AC coupling alone centres each NMOS gate on 0 V, so the off device
+       sees 1.32 times the coil peak between gate and drain, over 3.0 V.
+     - serious
+     - DC restore of the coupled gates (see R19 for the swing at 3.0 V).
+     - efficiency bench prints the largest Vgs, Vgd and Vds of the
+       rectifier devices, held to 3.0 V by a project row
+   * - R6
+     - With one VFB port the loop cannot be broken in the extracted
+       regulator.
+     - serious
+     - Separate VFB (tap output) and FB (amplifier input) ports, joined in
+       the top level.
+     - loop bench, which breaks the loop between VFB and FB
+   * - R7
+     - After a carrier gap, VRECT recovers in 0.3 us, and a Miller capacitor
+       on the pass gate would drag the gate with VOUT, so VOUT jumps near
+       2 V with power good asserted.
+     - serious
+     - Indirect Miller compensation into the source of a common-gate NMOS,
+       so the pass gate follows VRECT at high frequency.
+     - carrier-gap bench (1 us and 10 us gaps, 10 uA and 0.5 mA), output
+       error printed
+   * - R8
+     - A bias boost driven by power good low would move the loop's
+       crossover above the output pole near the threshold.
+     - serious
+     - The slew enhancer acts only on errors over about 50 mV at VFB, so
+       no small-signal state is boosted.
+     - loop bench (enhancer idle at the operating point), startup overshoot
+   * - R9
+     - The VFB node adds a pole near 1.3 to 2.6 MHz that the loop budget
+       left out.
+     - moderate
+     - Counted in the loop budget.
+     - loop bench
+   * - R10
+     - In a brown-out at light load, VOUT reaches the threshold only when the
+       comparator has lost its bias, so power good could hold its last state.
+     - moderate
+     - Power good is pulled low whenever the comparator has no bias.
+     - carrier-gap bench reports PG during the gap
+   * - R11
+     - At ss_cold the soft-start constant grows to about 0.73 us and power
+       good comes near 4.7 us.
+     - moderate
+     - Soft-start sized at ss_cold.
+     - startup bench at ss_cold
+   * - R12
+     - One pass of 413 runs that all start from zero would take 35 to 50
+       minutes of CI.
+     - moderate
+     - Regulation, line, loop and trim benches solve a DC operating point,
+       and the chain benches start from a settled rail.
+     - CI wall time, recorded in the README
+   * - R13
+     - A pass device sized for exactly 0.4 V leaves too little at ss_cold,
+       and a minimum drive committed at exactly 1.50 V can miss its row by
+       a millivolt.
+     - moderate
+     - Pass device sized for 0.35 V, minimum drive committed for about
+       1.52 V.
+     - regulation and line benches at ss_cold and 1.5 V, row minimum_drive
+   * - R14
+     - The rhigh VSET divider in parallel with the rppd and diode branch
+       would move VREF with temperature.
+     - moderate
+     - Divider current kept at 5% or less of the output branch.
+     - regulation bench at 0 C and 70 C
+   * - R15
+     - VSET minus VTRIP is only 22.5 mV against the offsets of both
+       amplifiers.
+     - moderate
+     - Power-good margin printed in every mismatch sample.
+     - regulation bench prints pg_margin_mv and pg_high in every sample
+   * - R16
+     - The AC operating point can land in the beta multiplier's zero-current
+       state or a half-way power-good latch.
+     - moderate
+     - Nodesets on the reference and power good, and VOUT at the operating
+       point printed.
+     - loop bench prints vout_op
+   * - R17
+     - Regulation runs that end after 2 us would report a 10% settled error
+       as about 7%, because the loop has not settled.
+     - serious
+     - Regulation, line and trim benches take VOUT from a converged DC
+       operating point. The chain benches print the drift between the last
+       two microseconds.
+     - regulation bench (operating point), chain benches (drift_mv)
+   * - R18
+     - With indirect compensation and a weak common-gate device, the loop
+       gain can peak above unity again near 5 MHz at 0.5 mA while the first
+       crossing reads over 90 degrees.
+     - serious
+     - Common-gate device biased with more current than the input pair, and
+       the loop bench reports the lowest margin over every unity crossing.
+     - loop bench (phase_margin_deg over all crossings), load-step bench
+   * - R19
+     - At 3.0 V rectified, gates tied straight to the opposite terminal see
+       about 3.2 V, and a coupled gate clamped one diode drop below VSS
+       sees about 3.7 V, over the 3.0 V that the kit allows.
+     - serious
+     - Reduced gate swing on both pairs, with the clamp holding the NMOS
+       gate's low level near 0 V.
+     - efficiency bench at 3.0 V rectified, device-voltage project row

@@ -1,0 +1,1 @@
+"""QUAREL product code: efficiency, trim selection and bench running."""

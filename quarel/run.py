@@ -1,0 +1,153 @@
+"""Bench runner with the corner's trim code and the committed drive."""
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+from quarel import tables
+
+ROOT = Path(__file__).resolve().parent.parent
+FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+]?[0-9]+)?)\s*$")
+FAILURE = re.compile(
+    r"(^\s*error\b|\berror:|simulation\(s\) aborted|timestep too small|"
+    r"no such vector|measure .* failed|could not find|unknown subckt|"
+    r"iteration limit reached)",
+    re.IGNORECASE,
+)
+
+
+class RunError(RuntimeError):
+    """A bench that could not run or gave no figure."""
+
+
+def spiceinit(folder):
+    """Write the ngspice start-up file that a run folder needs."""
+    kit = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice"
+    models = kit / "models"
+    lines = [
+        "set num_threads=1",
+        "set ng_nomodcheck",
+        "set norefvalue",
+        "set numdgt=10",
+        f"setcs sourcepath = ( $sourcepath {models} {ROOT} )",
+    ]
+    for name in ("psp103.osdi", "psp103_nqs.osdi", "r3_cmc.osdi", "mosvar.osdi"):
+        lines.append(f"osdi {kit / 'osdi' / name}")
+    (Path(folder) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def split_title(text):
+    """Return the title line and the body of a deck."""
+    lines = text.splitlines()
+    if not lines or not lines[0].strip():
+        raise RunError("the deck has no title line")
+    return lines[0], "\n".join(lines[1:])
+
+
+def compose(deck, header, netlist, params):
+    """Build a whole deck: title, corner header, cells, parameters, bench body."""
+    title, body = split_title(Path(deck).read_text())
+    parts = [title, Path(header).read_text(), f".include {netlist}"]
+    if params:
+        parts.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))
+    parts.append(body)
+    return "\n".join(parts) + "\n"
+
+
+def figures(text):
+    """Pick the 'name = number' lines out of a log."""
+    found = []
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if match:
+            found.append((match.group(1), float(match.group(2))))
+    return found
+
+
+def check_log(text, returncode):
+    """Raise when ngspice failed, whatever its exit code says."""
+    if returncode != 0:
+        raise RunError(f"ngspice exited with {returncode}")
+    for line in text.splitlines():
+        if FAILURE.search(line):
+            raise RunError(f"ngspice reported: {line.strip()}")
+
+
+def simulate(deck_text, folder, name, minutes=30):
+    """Run one deck in a folder and return its log."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    spiceinit(folder)
+    path = folder / f"{name}.sp"
+    path.write_text(deck_text)
+    env = dict(os.environ, PDK="ihp-sg13g2")
+    try:
+        result = subprocess.run(
+            ["ngspice", "-b", path.name],
+            cwd=folder,
+            env=env,
+            capture_output=True,
+            text=True,
+            timeout=minutes * 60,
+        )
+    except FileNotFoundError as error:
+        raise RunError("ngspice is not installed") from error
+    except subprocess.TimeoutExpired as error:
+        raise RunError(f"ngspice ran past {minutes} minutes") from error
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    check_log(log, result.returncode)
+    return log
+
+
+def corner_params(corner):
+    """Trim bits and link drive for one corner."""
+    code = tables.trim_code(corner)
+    params = {f"trim{bit}": (code >> bit) & 1 for bit in range(4)}
+    params["drive_min"] = tables.minimum_drive()
+    return params
+
+
+def environment():
+    """Read the sign-off variables that a command bench is given."""
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RunError("missing " + ", ".join(missing))
+    return {name: os.environ[name] for name in names}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("deck", help="bench deck under benches/")
+    parser.add_argument("--param", action="append", default=[], help="extra NAME=VALUE")
+    args = parser.parse_args(argv)
+    try:
+        env = environment()
+        params = corner_params(env["SIGNOFF_CORNER"])
+        for item in args.param:
+            key, _, value = item.partition("=")
+            if not key or not value:
+                raise RunError(f"bad parameter {item!r}")
+            params[key] = value
+        name = Path(args.deck).stem
+        print(f"running {name} at {env['SIGNOFF_CORNER']} with code {tables.trim_code(env['SIGNOFF_CORNER'])}",
+              file=sys.stderr)
+        text = compose(args.deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], params)
+        log = simulate(text, env["SIGNOFF_DIR"], name)
+        found = figures(log)
+        if not found:
+            raise RunError("the bench printed no figure")
+        for key, value in found:
+            print(f"{key} = {value:.6g}")
+    except (RunError, tables.TableError, OSError) as error:
+        print(f"quarel.run: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,61 @@
+"""Bench runner"""
+
+
+import pytest
+
+from quarel import run
+
+
+def test_compose_places_parameters_before_the_body(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("bench title\nr1 a 0 {rload}\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n.param vdd=2.0\n")
+    text = run.compose(deck, header, "/cells.spice", {"trim0": 1, "drive_min": 3.1})
+    lines = text.splitlines()
+    assert lines[0] == "bench title"
+    assert lines.index(".include /cells.spice") < lines.index(".param trim0=1 drive_min=3.1")
+    assert lines.index(".param trim0=1 drive_min=3.1") < lines.index("r1 a 0 {rload}")
+
+
+def test_deck_without_title_fails(tmp_path):
+    deck = tmp_path / "bench.sp"
+    deck.write_text("\nr1 a 0 1k\n")
+    with pytest.raises(run.RunError):
+        run.compose(deck, deck, "cells", {})
+
+
+def test_figures_keep_only_named_numbers():
+    log = "Doing analysis at TEMP = 27\nvout_v = 1.1\nv(out) = 3\nerror_pct = -2.5e-1\nnote = high\n"
+    assert run.figures(log) == [("vout_v", 1.1), ("error_pct", -0.25)]
+
+
+@pytest.mark.parametrize("line", [
+    "Error: no such vector vout",
+    "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
+    "tran simulation(s) aborted",
+])
+def test_ngspice_failures_are_caught(line):
+    with pytest.raises(run.RunError):
+        run.check_log(f"vout_v = 1.1\n{line}\n", 0)
+
+
+def test_nonzero_exit_is_caught():
+    with pytest.raises(run.RunError):
+        run.check_log("vout_v = 1.1\n", 1)
+
+
+def test_missing_environment_fails(monkeypatch):
+    for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
+        monkeypatch.delenv(name, raising=False)
+    assert run.main(["benches/regulation.sp"]) == 1
+
+
+def test_simulate_runs_and_fails_on_error(tmp_path):
+    print("a divider with a known answer, then a deck with a bad node")
+    good = "divider\nv1 a 0 2\nr1 a b 1k\nr2 b 0 1k\n.control\nop\nlet vb = v(b)\necho \"vb = $&vb\"\n.endc\n.end\n"
+    log = run.simulate(good, tmp_path, "good")
+    assert run.figures(log) == [("vb", 1.0)]
+    bad = "broken\nv1 a 0 2\nr1 a b 1k\n.control\nop\nlet vb = v(nowhere)\necho \"vb = $&vb\"\n.endc\n.end\n"
+    with pytest.raises(run.RunError):
+        run.simulate(bad, tmp_path, "bad")
