@@ -37,4 +37,4 @@ You need ngspice with the IHP SG13G2 PDK under PDK_ROOT, Python 3.11 with numpy 
 
 `make` fails until the regulator and power good exist, because the chain benches need them.
 
-The last CI run took about 1 minute, almost all of it the sign-off of the reference bench.
+The last CI run on a clean clone took 14 s, almost all of it the sign-off of the reference bench.
