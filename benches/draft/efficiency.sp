@@ -1,6 +1,10 @@
 QUAREL rectifier efficiency
 .include benches/link.spice
-.param drive_now=4.5 vrect_start={vdd}
+.param drive_now={1.6 * vdd} vrect_start={vdd}
+
+* target rail, read back by the search
+vtarget target 0 {vdd}
+rtarget target 0 1meg
 
 * link and rectifier, sensed at both coil ends
 xlink link_p link_n link drive={drive_now} ton=0 trise=20n
@@ -19,64 +23,58 @@ iload load 0 {iload}
 
 .control
 option method=gear reltol=1e-4
-save v(rfp) v(rfn) v(vrect) i(vsense_p) i(vsense_n) i(vsense_load)
+save v(target) v(rfp) v(rfn) v(vrect) i(vsense_p) i(vsense_n) i(vsense_load)
 + v(xrect.gn1) v(xrect.gn2) v(xrect.gp1) v(xrect.gp2)
 
-* read the target from the deck parameters
-let target = 0
-let drive_first = 0
-let drive_second = 0
-echo "efficiency: drive search"
-op
-let target = v(vrect)
-let drive_first = 1.6 * target
-let drive_second = 2.4 * target
-
 * take the two starting points
-alterparam drive_now = $&drive_first
-reset
+* Results are carried in shell variables because each run starts a new plot.
+echo "efficiency: drive search"
 run
+let target = v(target)[0]
+set target = "$&target"
+let drive_first = 1.6 * target
 meas tran vrect_first avg v(vrect) from=1u to=1.2u
-let vrect_one = vrect_first
-let drive_one = drive_first
-echo "drive $&drive_one V gives $&vrect_one V"
-alterparam drive_now = $&drive_second
+set drive_one = "$&drive_first"
+set vrect_one = "$&vrect_first"
+echo "drive $drive_one V gives $vrect_one V"
+let drive_second = 2.4 * target
+set drive_two = "$&drive_second"
+alterparam drive_now = $drive_two
 reset
 run
 meas tran vrect_second avg v(vrect) from=1u to=1.2u
-let vrect_two = vrect_second
-let drive_two = drive_second
-echo "drive $&drive_two V gives $&vrect_two V"
+set vrect_two = "$&vrect_second"
+echo "drive $drive_two V gives $vrect_two V"
 
 * refine by secant steps, a fixed count
 let step = 0
-while step < 3
-  let slope = (vrect_two - vrect_one) / (drive_two - drive_one)
+set step = 0
+repeat 3
+  let slope = ($vrect_two - $vrect_one) / ($drive_two - $drive_one)
   if abs(slope) < 1e-3
     let slope = 0.5
   end
-  let drive_next = drive_two + (target - vrect_two) / slope
+  let drive_next = $drive_two + ($target - $vrect_two) / slope
   if drive_next < 0.5
     let drive_next = 0.5
   end
   if drive_next > 12
     let drive_next = 12
   end
-  let vrect_one = vrect_two
-  let drive_one = drive_two
-  alterparam drive_now = $&drive_next
+  set vrect_one = $vrect_two
+  set drive_one = $drive_two
+  set drive_two = "$&drive_next"
+  alterparam drive_now = $drive_two
   reset
   run
   meas tran vrect_step avg v(vrect) from=1u to=1.2u
-  let vrect_two = vrect_step
-  let drive_two = drive_next
-  echo "drive $&drive_two V gives $&vrect_two V"
-  let step = step + 1
+  set vrect_two = "$&vrect_step"
+  echo "drive $drive_two V gives $vrect_two V"
 end
 
 * report the last run, which is the final operating point
-let drive_v = drive_two
-let vrect_v = vrect_two
+let drive_v = $drive_two
+let vrect_v = $vrect_two
 let power_p = v(rfp) * i(vsense_p)
 let power_n = v(rfn) * i(vsense_n)
 
@@ -88,34 +86,34 @@ let gate_n1 = v(xrect.gn1)
 let gate_n2 = v(xrect.gn2)
 let gate_p1 = v(xrect.gp1)
 let gate_p2 = v(xrect.gp2)
-let vgs_list[0] = maximum(abs(gate_n1))
-let vgs_list[1] = maximum(abs(gate_n2))
-let vgs_list[2] = maximum(abs(gate_p1 - v(vrect)))
-let vgs_list[3] = maximum(abs(gate_p2 - v(vrect)))
+let vgs_list[0] = vecmax(abs(gate_n1))
+let vgs_list[1] = vecmax(abs(gate_n2))
+let vgs_list[2] = vecmax(abs(gate_p1 - v(vrect)))
+let vgs_list[3] = vecmax(abs(gate_p2 - v(vrect)))
 let vgs_list[4] = vgs_list[1]
 let vgs_list[5] = vgs_list[0]
 let vgs_list[6] = vgs_list[3]
 let vgs_list[7] = vgs_list[2]
-let vgd_list[0] = maximum(abs(gate_n1 - v(rfp)))
-let vgd_list[1] = maximum(abs(gate_n2 - v(rfn)))
-let vgd_list[2] = maximum(abs(gate_p1 - v(rfp)))
-let vgd_list[3] = maximum(abs(gate_p2 - v(rfn)))
-let vgd_list[4] = maximum(abs(gate_n2 - gate_n1))
+let vgd_list[0] = vecmax(abs(gate_n1 - v(rfp)))
+let vgd_list[1] = vecmax(abs(gate_n2 - v(rfn)))
+let vgd_list[2] = vecmax(abs(gate_p1 - v(rfp)))
+let vgd_list[3] = vecmax(abs(gate_p2 - v(rfn)))
+let vgd_list[4] = vecmax(abs(gate_n2 - gate_n1))
 let vgd_list[5] = vgd_list[4]
-let vgd_list[6] = maximum(abs(gate_p2 - gate_p1))
+let vgd_list[6] = vecmax(abs(gate_p2 - gate_p1))
 let vgd_list[7] = vgd_list[6]
-let vds_list[0] = maximum(abs(v(rfp)))
-let vds_list[1] = maximum(abs(v(rfn)))
-let vds_list[2] = maximum(abs(v(rfp) - v(vrect)))
-let vds_list[3] = maximum(abs(v(rfn) - v(vrect)))
-let vds_list[4] = maximum(abs(gate_n1))
-let vds_list[5] = maximum(abs(gate_n2))
-let vds_list[6] = maximum(abs(gate_p1 - v(vrect)))
-let vds_list[7] = maximum(abs(gate_p2 - v(vrect)))
-let vgs_max_v = maximum(vgs_list)
-let vgd_max_v = maximum(vgd_list)
-let vds_max_v = maximum(vds_list)
-let device_v_max = maximum(vgs_max_v)
+let vds_list[0] = vecmax(abs(v(rfp)))
+let vds_list[1] = vecmax(abs(v(rfn)))
+let vds_list[2] = vecmax(abs(v(rfp) - v(vrect)))
+let vds_list[3] = vecmax(abs(v(rfn) - v(vrect)))
+let vds_list[4] = vecmax(abs(gate_n1))
+let vds_list[5] = vecmax(abs(gate_n2))
+let vds_list[6] = vecmax(abs(gate_p1 - v(vrect)))
+let vds_list[7] = vecmax(abs(gate_p2 - v(vrect)))
+let vgs_max_v = vecmax(vgs_list)
+let vgd_max_v = vecmax(vgd_list)
+let vds_max_v = vecmax(vds_list)
+let device_v_max = vecmax(vgs_max_v)
 if vgd_max_v > device_v_max
   let device_v_max = vgd_max_v
 end
