@@ -14,7 +14,7 @@ FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*([-+]?[0-9.]+(?:[eE][-+
 FAILURE = re.compile(
     r"(^\s*error\b|\berror:|simulation\(s\) aborted|timestep too small|"
     r"no such vector|measure .* failed|could not find|unknown subckt|"
-    r"iteration limit reached)",
+    r"iteration limit reached|source stepping failed|transient op)",
     re.IGNORECASE,
 )
 
@@ -103,11 +103,14 @@ def simulate(deck_text, folder, name, minutes=30):
     return log
 
 
-def corner_params(corner):
-    """Trim bits and link drive for one corner."""
-    code = tables.trim_code(corner)
-    params = {f"trim{bit}": (code >> bit) & 1 for bit in range(4)}
-    params["drive_min"] = tables.minimum_drive()
+def corner_params(corner, given=()):
+    """Trim bits and link drive for one corner, unless given on the command line."""
+    params = {}
+    if not any(f"trim{bit}" in given for bit in range(4)):
+        code = tables.trim_code(corner)
+        params.update({f"trim{bit}": (code >> bit) & 1 for bit in range(4)})
+    if "drive_min" not in given:
+        params["drive_min"] = tables.minimum_drive()
     return params
 
 
@@ -127,15 +130,17 @@ def main(argv=None):
     args = parser.parse_args(argv)
     try:
         env = environment()
-        params = corner_params(env["SIGNOFF_CORNER"])
+        given = {}
         for item in args.param:
             key, _, value = item.partition("=")
             if not key or not value:
                 raise RunError(f"bad parameter {item!r}")
-            params[key] = value
+            given[key] = value
+        params = corner_params(env["SIGNOFF_CORNER"], given)
+        params.update(given)
         name = Path(args.deck).stem
-        print(f"running {name} at {env['SIGNOFF_CORNER']} with code {tables.trim_code(env['SIGNOFF_CORNER'])}",
-              file=sys.stderr)
+        code = sum(int(params[f"trim{bit}"]) << bit for bit in range(4))
+        print(f"running {name} at {env['SIGNOFF_CORNER']} with code {code}", file=sys.stderr)
         text = compose(args.deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], params)
         log = simulate(text, env["SIGNOFF_DIR"], name)
         found = figures(log)

@@ -34,10 +34,17 @@ def test_figures_keep_only_named_numbers():
     "Error: no such vector vout",
     "doAnalyses: TRAN:  Timestep too small; time = 1e-9",
     "tran simulation(s) aborted",
+    "Warning: source stepping failed",
+    "Note: Transient op started",
 ])
 def test_ngspice_failures_are_caught(line):
     with pytest.raises(run.RunError):
         run.check_log(f"vout_v = 1.1\n{line}\n", 0)
+
+
+def test_converged_operating_point_passes():
+    print("gmin stepping that gives way to a converged source stepping is no failure")
+    run.check_log("Warning: gmin stepping failed\nNote: Starting source stepping\nvout_v = 1.1\n", 0)
 
 
 def test_nonzero_exit_is_caught():
