@@ -91,12 +91,15 @@ xrd38 db16 db17 VSS rhigh w=1u l=330u b=0
 xrd39 db17 db18 VSS rhigh w=1u l=330u b=0
 xrd40 db18 VSS VSS rhigh w=1u l=330u b=0
 
-* divider speed-up capacitors
-* The upper capacitor matches the lower one plus the VSET and VTRIP gate loads, so the tap follows VREF at once instead of settling over several microseconds on 4.7 MOhm.
-xctop VREF vdiv cap_cmim w=36u l=36u
+* divider speed-up network
+* The upper half copies the soft-start branch, so the tap stays at half of VREF at every frequency and keeps no charge that the 4.5 MOhm divider would drain over tens of microseconds.
+* The upper capacitor balances the lower one plus the substrate capacitance of the rhigh units and the gates on VSET and VTRIP. It was set from the step run, where 1.5 um of error leaves a 1% tail.
+xctop VREF vdiv cap_cmim w=21.75u l=21.75u
+xrfu VREF nsoft VSS rhigh w=1u l=97u b=0
+xcfu nsoft vdiv cap_cmim w=36u l=36u
 xcbot vdiv VSS cap_cmim w=11u l=11u
 
-* VSET soft-start
+* VSET soft-start, about 0.4 us at ss_cold
 xrf vdiv VSET VSS rhigh w=1u l=97u b=0
 xcf VSET VSS cap_cmim w=36u l=36u
 
@@ -109,5 +112,6 @@ xw5 VREF VSS cparasitic c=5f
 xw6 PBIAS VSS cparasitic c=5f
 xw7 VSET VSS cparasitic c=3f
 xw8 VTRIP VSS cparasitic c=3f
+xw9 vdiv VSS cparasitic c=3f
 
 .ends reference
