@@ -6,24 +6,24 @@ QUAREL rectifier efficiency
 vtarget target 0 {vdd}
 rtarget target 0 1meg
 
-* link and rectifier, sensed at both coil ends
+* link and rectifier, sensed at both coil ends and at the rail pin
 xlink link_p link_n link drive={drive_now} ton=0 trise=20n
 vsense_p link_p rfp 0
 vsense_n link_n rfn 0
-xrect rfp rfn vrect 0 rectifier
+xrect rfp rfn rect_out 0 rectifier
+vsense_rect rect_out vrect 0
 
-* reservoir and load, load current sensed
+* reservoir and load
 creservoir vrect 0 200p
-vsense_load vrect load 0
-iload load 0 {iload}
+iload vrect 0 {iload}
 .ic v(vrect)={vrect_start}
 
-* last 20 carrier cycles are kept
-.tran 0.05n 1.2u 1u 0.05n
+* The rail settles with about 0.25 us after the preset dip, so only the last 21 cycles of 2.2 us are kept.
+.tran 0.05n 2.2u 1.99u 0.05n
 
 .control
 option method=gear reltol=1e-4
-save v(target) v(rfp) v(rfn) v(vrect) i(vsense_p) i(vsense_n) i(vsense_load)
+save v(target) v(rfp) v(rfn) v(vrect) i(vsense_p) i(vsense_n) i(vsense_rect)
 + v(xrect.gn1) v(xrect.gn2) v(xrect.gp1) v(xrect.gp2)
 
 * take the two starting points
@@ -33,7 +33,7 @@ run
 let target = v(target)[0]
 set target = "$&target"
 let drive_first = 1.6 * target
-meas tran vrect_first avg v(vrect) from=1u to=1.2u
+meas tran vrect_first avg v(vrect) from=2u to=2.2u
 set drive_one = "$&drive_first"
 set vrect_one = "$&vrect_first"
 echo "drive $drive_one V gives $vrect_one V"
@@ -42,7 +42,7 @@ set drive_two = "$&drive_second"
 alterparam drive_now = $drive_two
 reset
 run
-meas tran vrect_second avg v(vrect) from=1u to=1.2u
+meas tran vrect_second avg v(vrect) from=2u to=2.2u
 set vrect_two = "$&vrect_second"
 echo "drive $drive_two V gives $vrect_two V"
 
@@ -67,7 +67,7 @@ repeat 3
   alterparam drive_now = $drive_two
   reset
   run
-  meas tran vrect_step avg v(vrect) from=1u to=1.2u
+  meas tran vrect_step avg v(vrect) from=2u to=2.2u
   set vrect_two = "$&vrect_step"
   echo "drive $drive_two V gives $vrect_two V"
 end
@@ -124,7 +124,7 @@ end
 * write the record for the efficiency step
 set wr_singlescale
 set wr_vecnames
-wrdata efficiency.dat v(rfp) v(rfn) i(vsense_p) i(vsense_n) v(vrect) i(vsense_load)
+wrdata efficiency.dat v(rfp) v(rfn) i(vsense_p) i(vsense_n) v(vrect) i(vsense_rect)
 echo "efficiency: record written"
 print drive_v vrect_v vgs_max_v vgd_max_v vds_max_v device_v_max
 .endc
