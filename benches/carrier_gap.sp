@@ -1,6 +1,7 @@
 QUAREL carrier gap
 * Settled macro at 1.2 times the minimum drive, the carrier stopped for {gap}, then restored.
 .include circuits/quarel.spice
+.include circuits/regulator.spice
 .include benches/link.spice
 .include benches/trim_ties.spice
 .param vrect_start=2.0 tgap_start=3u
@@ -35,7 +36,7 @@ let gap_overshoot = 100 * (vout_peak / 1.1 - 1)
 let gap_error = 100 * (vout_late / 1.1 - 1)
 
 * power good high while the output is far low
-let wrong = (v(pg) > 0.5) & (v(vout) < 0.9 * 1.1)
+let wrong = (v(pg) gt 0.5) and (v(vout) lt 0.9 * 1.1)
 let pg_wrong = vecmax(wrong)
 echo "gap_overshoot_pct = $&gap_overshoot"
 echo "gap_error_pct = $&gap_error"

@@ -1,6 +1,7 @@
 QUAREL whole chain
 * Whole macro on the link at drive_factor times the minimum drive, from a settled start.
 .include circuits/quarel.spice
+.include circuits/regulator.spice
 .include benches/link.spice
 .include benches/trim_ties.spice
 .param drive_factor=1 vrect_start=1.52
@@ -30,7 +31,7 @@ meas tran pg_min min v(pg) from=3u to=4u
 let vout_error = 100 * (vout_avg / 1.1 - 1)
 let ripple = 1000 * (vout_max - vout_min)
 let drift = 1000 * abs(vout_avg - vout_prev)
-let pg_high = pg_min > 0.5 * vout_avg
+let pg_high = pg_min gt 0.5 * vout_avg
 echo "vrect_v = $&vrect_avg"
 echo "vout_v = $&vout_avg"
 echo "vout_error_pct = $&vout_error"

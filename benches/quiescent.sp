@@ -1,6 +1,7 @@
 QUAREL quiescent current
 * Whole macro on its undriven coil, rail held at vdd, no load.
 .include circuits/quarel.spice
+.include circuits/regulator.spice
 .include benches/link.spice
 
 * coil with no carrier, rail, trim code 0

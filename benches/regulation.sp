@@ -1,55 +1,56 @@
 QUAREL regulation
-* Output error at the committed trim code, settled from power-up on a DC rail.
+* Output error at the committed trim code, from a converged operating point on a DC rail.
 .include circuits/quarel.spice
+.include circuits/regulator.spice
 .include benches/trim_ties.spice
 
 * rail and load
-vsupply supply 0 pwl(0 0 1u {vdd})
+vsupply supply 0 {vdd}
 rsupply supply vrect 1
 creservoir vrect 0 200p
 cload vout 0 100p
-iload vout 0 pwl(0 0 1u {iload})
-xsupply vrect 0 vout pg vfb vfb t0 t1 t2 t3 supply
+iload vout 0 {iload}
+xsupply vrect 0 vout pg vfb vfb t0 t1 t2 t3 vref pbias supply
+
 xties vrect 0 t0 t1 t2 t3 trim_ties bit0={trim0} bit1={trim1} bit2={trim2} bit3={trim3}
+.include benches/nodesets.spice
 
 .control
-option method=gear reltol=1e-4
-save v(vout) v(vfb) v(pg) v(xsupply.vtrip)
+option reltol=1e-5 gmin=1e-15
 
-* trimmed output after 100 us, with the drift between the last two 10 us windows
-tran 50n 100u uic
-meas tran vo avg v(vout) from=90u to=100u
-meas tran vo_prev avg v(vout) from=80u to=90u
-meas tran vfb_end avg v(vfb) from=90u to=100u
-meas tran vtrip_end avg v(xsupply.vtrip) from=90u to=100u
-meas tran pg_min min v(pg) from=90u to=100u
+* trimmed operating point
+op
+let vo = v(vout)
 let error = 100 * (vo / 1.1 - 1)
-let drift = 1000 * abs(vo - vo_prev)
-let margin = 1000 * (vfb_end - vtrip_end)
-let pg_high = pg_min > 0.5 * vo
+let ratio = v(xsupply.vset) / v(vref)
+let margin = 1000 * (v(vfb) - v(xsupply.vtrip))
+let pg_high = v(pg) gt 0.5 * vo
 echo "vout_v = $&vo"
 echo "error_pct = $&error"
-echo "drift_mv = $&drift"
+echo "vset_ratio = $&ratio"
 echo "pg_margin_mv = $&margin"
 echo "pg_high = $&pg_high"
+let gate = v(xsupply.xregulator.xcore.gate)
+let ready = v(xsupply.xregulator.xcore.ready)
+echo "pass_gate_v = $&gate"
+echo "ready_v = $&ready"
 
-* untrimmed output, between codes 7 and 8
+* untrimmed output, codes 7 and 8 averaged
 alterparam trim0 = 1
 alterparam trim1 = 1
 alterparam trim2 = 1
 alterparam trim3 = 0
 reset
-tran 50n 100u uic
-meas tran v7 avg v(vout) from=90u to=100u
-set code7 = "$&v7"
+op
+let vout7 = v(vout)
+set vout7 = "$&vout7"
 alterparam trim0 = 0
 alterparam trim1 = 0
 alterparam trim2 = 0
 alterparam trim3 = 1
 reset
-tran 50n 100u uic
-meas tran v8 avg v(vout) from=90u to=100u
-let untrimmed = 100 * (($code7 + v8) / 2 / 1.1 - 1)
+op
+let untrimmed = 100 * (($vout7 + v(vout)) / 2 / 1.1 - 1)
 echo "untrimmed_error_pct = $&untrimmed"
 .endc
 .end

@@ -1,104 +1,7 @@
 * Linear regulator
 
+* drawn core and schematic divider
 .subckt regulator VRECT VSS VSET FB VFB VOUT TRIM0 TRIM1 TRIM2 TRIM3 PBIAS
-
-* bias from PBIAS, three of six units
-xmbt tail PBIAS VRECT VRECT sg13_hv_pmos w=1u l=8u ng=1
-xmbc vcg PBIAS VRECT VRECT sg13_hv_pmos w=1u l=8u ng=1
-xmbr ready PBIAS VRECT VRECT sg13_hv_pmos w=1u l=8u ng=1
-
-* input pair, FB inverting
-xmi1 da VSET tail VRECT sg13_hv_pmos w=8u l=2u ng=2
-xmi2 db FB tail VRECT sg13_hv_pmos w=8u l=2u ng=2
-xmna da da VSS VSS sg13_hv_nmos w=1u l=4u ng=1
-xmnb db db VSS VSS sg13_hv_nmos w=1u l=4u ng=1
-
-* output mirrors, ratio 1 to 4
-* The output branches carry four times the pair current so that the common-gate device has four times the input gm.
-xmna4 dp da VSS VSS sg13_hv_nmos w=4u l=4u ng=4
-xmnb4 cgs db VSS VSS sg13_hv_nmos w=4u l=4u ng=4
-xmpd dp dp VRECT VRECT sg13_hv_pmos w=4u l=2u ng=1
-xmpo gate dp VRECT VRECT sg13_hv_pmos w=4u l=2u ng=1
-
-* common-gate device and its bias
-xmcg gate vcg cgs VSS sg13_hv_nmos w=4u l=1u ng=1
-xmcgb vcg vcg VSS VSS sg13_hv_nmos w=1u l=8u ng=1
-
-* indirect Miller capacitor
-xcc VOUT cgs cap_cmim w=30u l=30u
-
-* pass device
-xmpass VOUT gate VRECT VRECT sg13_hv_pmos w=300u l=0.5u ng=30
-
-* start-up pull-up
-* The sink is weak so that one PBIAS unit lifts READY and releases the gate.
-xmrs ready VRECT VSS VSS sg13_hv_nmos w=0.15u l=80u ng=1
-xmpu gate ready VRECT VRECT sg13_hv_pmos w=1u l=1u ng=1
-
-* trim complements
-xmti0p trimb0 TRIM0 VRECT VRECT sg13_hv_pmos w=0.3u l=0.5u ng=1
-xmti0n trimb0 TRIM0 VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
-xmti1p trimb1 TRIM1 VRECT VRECT sg13_hv_pmos w=0.3u l=0.5u ng=1
-xmti1n trimb1 TRIM1 VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
-xmti2p trimb2 TRIM2 VRECT VRECT sg13_hv_pmos w=0.3u l=0.5u ng=1
-xmti2n trimb2 TRIM2 VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
-xmti3p trimb3 TRIM3 VRECT VRECT sg13_hv_pmos w=0.3u l=0.5u ng=1
-xmti3n trimb3 TRIM3 VSS VSS sg13_hv_nmos w=0.3u l=0.5u ng=1
-
-* divider, 17 rhigh segments, w=2u for matching area
-xrf0 VOUT tap0 VSS rhigh w=2u l=401.07u b=0
-xrf1 tap0 tap1 VSS rhigh w=2u l=4.88u b=0
-xrf2 tap1 tap2 VSS rhigh w=2u l=4.74u b=0
-xrf3 tap2 tap3 VSS rhigh w=2u l=4.60u b=0
-xrf4 tap3 tap4 VSS rhigh w=2u l=4.48u b=0
-xrf5 tap4 tap5 VSS rhigh w=2u l=4.35u b=0
-xrf6 tap5 tap6 VSS rhigh w=2u l=4.23u b=0
-xrf7 tap6 tap7 VSS rhigh w=2u l=4.12u b=0
-xrf8 tap7 tap8 VSS rhigh w=2u l=4.01u b=0
-xrf9 tap8 tap9 VSS rhigh w=2u l=3.91u b=0
-xrf10 tap9 tap10 VSS rhigh w=2u l=3.81u b=0
-xrf11 tap10 tap11 VSS rhigh w=2u l=3.71u b=0
-xrf12 tap11 tap12 VSS rhigh w=2u l=3.61u b=0
-xrf13 tap12 tap13 VSS rhigh w=2u l=3.53u b=0
-xrf14 tap13 tap14 VSS rhigh w=2u l=3.44u b=0
-xrf15 tap14 tap15 VSS rhigh w=2u l=3.36u b=0
-xrf16 tap15 VSS VSS rhigh w=2u l=273.46u b=0
-
-* tap tree, one level per trim bit
-xms0_0 tap0 trimb0 sel0_0 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms0_1 tap1 TRIM0 sel0_0 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms0_2 tap2 trimb0 sel0_1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms0_3 tap3 TRIM0 sel0_1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms0_4 tap4 trimb0 sel0_2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms0_5 tap5 TRIM0 sel0_2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms0_6 tap6 trimb0 sel0_3 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms0_7 tap7 TRIM0 sel0_3 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms0_8 tap8 trimb0 sel0_4 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms0_9 tap9 TRIM0 sel0_4 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms0_10 tap10 trimb0 sel0_5 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms0_11 tap11 TRIM0 sel0_5 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms0_12 tap12 trimb0 sel0_6 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms0_13 tap13 TRIM0 sel0_6 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms0_14 tap14 trimb0 sel0_7 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms0_15 tap15 TRIM0 sel0_7 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms1_0 sel0_0 trimb1 sel1_0 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms1_1 sel0_1 TRIM1 sel1_0 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms1_2 sel0_2 trimb1 sel1_1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms1_3 sel0_3 TRIM1 sel1_1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms1_4 sel0_4 trimb1 sel1_2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms1_5 sel0_5 TRIM1 sel1_2 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms1_6 sel0_6 trimb1 sel1_3 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms1_7 sel0_7 TRIM1 sel1_3 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms2_0 sel1_0 trimb2 sel2_0 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms2_1 sel1_1 TRIM2 sel2_0 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms2_2 sel1_2 trimb2 sel2_1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms2_3 sel1_3 TRIM2 sel2_1 VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms3_0 sel2_0 trimb3 VFB VSS sg13_hv_nmos w=1u l=0.45u ng=1
-xms3_1 sel2_1 TRIM3 VFB VSS sg13_hv_nmos w=1u l=0.45u ng=1
-
-* wire loads
-xw1 gate VSS cparasitic c=10f
-xw2 cgs VSS cparasitic c=5f
-xw3 tail VSS cparasitic c=3f
-xw4 dp VSS cparasitic c=3f
+xcore VRECT VSS VSET FB VOUT PBIAS regulator_core
+xdivider VRECT VSS VOUT VFB TRIM0 TRIM1 TRIM2 TRIM3 trim_divider
 .ends regulator
