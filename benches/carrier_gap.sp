@@ -14,7 +14,6 @@ iload vout 0 {iload}
 xquarel rfp rfn vrect vout pg t0 t1 t2 t3 0 quarel
 xties vrect 0 t0 t1 t2 t3 trim_ties bit0={trim0} bit1={trim1} bit2={trim2} bit3={trim3}
 .ic v(vrect)={vrect_start} v(vout)=1.1
-.include benches/nodesets.spice
 vgap_probe gap_probe 0 {gap}
 rgap_probe gap_probe 0 1meg
 .tran 0.1n {tgap_start + gap + 5u} 0 0.1n

@@ -4,7 +4,7 @@ QUAREL whole chain
 .include circuits/regulator.spice
 .include benches/link.spice
 .include benches/trim_ties.spice
-.param drive_factor=1 vrect_start=1.52
+.param drive_factor=1 vrect_start=1.52 iload=500u
 
 * link, macro, off-macro parts
 xlink rfp rfn link drive={drive_factor * drive_min} ton=0 trise=1n
@@ -14,7 +14,6 @@ iload vout 0 {iload}
 xquarel rfp rfn vrect vout pg t0 t1 t2 t3 0 quarel
 xties vrect 0 t0 t1 t2 t3 trim_ties bit0={trim0} bit1={trim1} bit2={trim2} bit3={trim3}
 .ic v(vrect)={vrect_start} v(vout)=1.1
-.include benches/nodesets.spice
 
 .control
 option method=gear reltol=1e-4

@@ -156,3 +156,69 @@ working. Moderate findings put a margin or a corner at risk.
      - Reduced gate swing on both pairs, with the clamp holding the NMOS
        gate's low level near 0 V.
      - efficiency bench at 3.0 V rectified, device-voltage project row
+   * - R20
+     - The off NMOS sees VRECT plus the PMOS drop between drain and source,
+       so at 3.0 V rectified some device passes 3.0 V whatever the gate
+       swing (3.21 V gate to drain at 3.0 V and 10 uA in the first cut).
+     - serious
+     - A rail limiter (circuits/limiter.spice) compares a divided VRECT
+       with VREF and shunts the rail, so that the link never lifts VRECT
+       to where a device passes 3.0 V. It sits beside the rectifier and
+       outside the supply, so the DC benches still hold the rail at 3.0 V.
+     - overstress bench (drive raised until the limiter holds the rail),
+       rows device_voltage_overdrive, device_voltage_startup and
+       device_voltage_rectifier
+   * - R21
+     - The first cut crossed unity at 0.82 MHz at 10 uA, above the
+       light-load output pole near 450 kHz, with little margin left for
+       the slow corner and extraction.
+     - moderate
+     - Crossing brought below the light-load output pole.
+     - loop bench at every corner, row phase_margin
+   * - R22
+     - The efficiency record was taken while the rail still rose 15 mV, so
+       the reservoir took 3% of the output power uncounted.
+     - moderate
+     - The efficiency code counts the power out of the VRECT pin and fails
+       on a record whose rail drifts past its bound.
+     - efficiency bench, tests/test_efficiency.py
+   * - R23
+     - The table said operating point while the regulation bench ran three
+       100 us transients.
+     - moderate
+     - The regulation bench is now an operating point.
+     - regulation bench
+   * - R24
+     - The hold-off sink had its gate on VRECT and outran the one PBIAS
+       unit that released the pass gate, so the regulator collapsed from
+       2.6 V rectified at tt.
+     - serious
+     - Hold-off released by reference currents, independent of the rail.
+     - regulation and line benches at 1.5 and 3.0 V, startup bench
+   * - R25
+     - The VSET divider's speed-up capacitors ignored the soft-start
+       capacitor, so VSET settled with a 20 to 33 us tail and start-up took
+       about 25 us.
+     - serious
+     - Capacitive and resistive ratios matched at the tap, counting the
+       soft-start capacitor.
+     - bias_startup bench (VSET over VREF against time), startup bench
+   * - R26
+     - At ff_hot, 2.0 V and 10 uA the first-cut loop had 43 degrees.
+     - serious
+     - As R21.
+     - loop bench at every corner
+   * - R27
+     - At ss_cold the operating point fell back to a transient one and gave
+       VSET 17% low, and one loop operating point had no loop gain.
+     - serious
+     - Nodesets in benches/nodesets.spice, and quarel.run fails on source
+       stepping failures and transient operating points. Every regulation
+       operating point prints VSET over VREF, held to 0.5 within 0.5%.
+     - tests/test_run.py, rows vset_ratio and loop_operating_point
+   * - R28
+     - The error amplifier's tail had 0.21 V of Vsd at 1.5 V, ss_cold, and
+       carried 13% less than its mirror.
+     - moderate
+     - Input pair bulks tied to the tail.
+     - loop and regulation benches at 1.5 V, ss_cold

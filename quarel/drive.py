@@ -32,8 +32,9 @@ def rectified(drive):
         ["signoff", "sim", CONFIG, "chain_minimum", "--corner", "tt"],
         cwd=run.ROOT, capture_output=True, text=True,
     )
-    match = re.search(r"\bvrect_v=([-+0-9.eE]+)", result.stdout)
-    if result.returncode != 0 or not match:
+    # A rail off its row fails sign-off while the search runs, so only the printed figure counts.
+    match = re.search(r"^chain_minimum tt: .*\bvrect_v=([-+0-9.eE]+)", result.stdout, re.MULTILINE)
+    if not match:
         raise run.RunError(f"chain_minimum failed at drive {drive}:\n{result.stdout}{result.stderr}")
     return float(match.group(1))
 

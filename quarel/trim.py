@@ -72,8 +72,9 @@ def write():
             ["signoff", "sim", CONFIG, "trim", "--corner", corner],
             cwd=run.ROOT, capture_output=True, text=True,
         )
-        match = re.search(r"\bcode=([0-9]+)", result.stdout)
-        if result.returncode != 0 or not match:
+        # A stale table fails the row, so sign-off's exit code says nothing here.
+        match = re.search(rf"^trim {corner}: code=([0-9]+),", result.stdout, re.MULTILINE)
+        if not match:
             raise run.RunError(f"the trim bench failed at {corner}:\n{result.stdout}{result.stderr}")
         codes[corner] = int(match.group(1))
     lines = [
