@@ -75,10 +75,6 @@ def test_absent_table_fails(tmp_path):
         tables.trim_code("tt", tmp_path / "none.toml")
 
 
-# Listed miss in signoff/pending: the table is generated from the whole
-# regulation core, and power good is not built yet.
-@pytest.mark.xfail(not tables.TRIM.exists(),
-                   reason="trim table not generated yet", strict=False)
 def test_committed_table_covers_every_corner():
     for corner in trim.corners():
         assert tables.trim_code(corner) in tables.CODES
