@@ -18,11 +18,24 @@ xties vrect 0 t0 t1 t2 t3 trim_ties bit0={trim0} bit1={trim1} bit2={trim2} bit3=
 .control
 option reltol=1e-5 gmin=1e-15
 
-* one operating point per rail, nodesets moved with the rail
+* sweep vectors, made before any analysis so that every plot sees them
 let rails = vector(7) * 0.25 + 1.5
 let outputs = vector(7)
 let ratios = vector(7)
 let k = 0
+
+* find the core gate at 2.0 V
+* The mismatch draw holds across reset, so the gate found here is the one to hint at every rail.
+alterparam rail = 2.0
+alterparam vdd = 2.0
+reset
+op
+let found = v(xsupply.xreference.ngate)
+echo "core gate at 2.0 V: $&found V"
+alterparam hint_ngate = $&found
+setplot const
+
+* one operating point per rail, nodesets moved with the rail
 while k < 7
   let now = rails[k]
   alterparam rail = $&now

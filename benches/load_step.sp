@@ -14,9 +14,23 @@ iload vout 0 pwl(0 {light} {rise} {light} {rise+10n} {heavy} {fall} {heavy} {fal
 xsupply vrect 0 vout pg vfb vfb t0 t1 t2 t3 vref pbias supply
 xties vrect 0 t0 t1 t2 t3 trim_ties bit0={trim0} bit1={trim1} bit2={trim2} bit3={trim3}
 .include benches/nodesets.spice
+.csparam rail = {vdd}
 
 .control
 option method=gear reltol=1e-4
+set target = "$&rail"
+
+* find the core gate at 2.0 V
+* The mismatch draw holds across reset, so the gate found here is the one to hint at the target rail.
+alterparam vdd = 2.0
+reset
+op
+let found = v(xsupply.xreference.ngate)
+echo "core gate at 2.0 V: $&found V"
+alterparam hint_ngate = $&found
+alterparam vdd = $target
+reset
+
 save v(vout)
 tran 2n 9u
 linearize v(vout)

@@ -13,6 +13,7 @@ iload vout 0 {iload}
 xsupply vrect 0 vout pg fb vfb t0 t1 t2 t3 vref pbias supply
 xties vrect 0 t0 t1 t2 t3 trim_ties bit0={trim0} bit1={trim1} bit2={trim2} bit3={trim3}
 .include benches/nodesets.spice
+.csparam rail = {vdd}
 
 * loop break and injection
 lbreak vfb fb 1k
@@ -21,6 +22,18 @@ vinject inject 0 dc 0 ac 1
 
 .control
 option reltol=1e-5 gmin=1e-15
+set target = "$&rail"
+
+* find the core gate at 2.0 V
+* The mismatch draw holds across reset, so the gate found here is the one to hint at the target rail.
+alterparam vdd = 2.0
+reset
+op
+let found = v(xsupply.xreference.ngate)
+echo "core gate at 2.0 V: $&found V"
+alterparam hint_ngate = $&found
+alterparam vdd = $target
+reset
 
 * operating point
 op

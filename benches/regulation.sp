@@ -1,5 +1,5 @@
 QUAREL regulation
-* Output error at the committed trim code, from a converged operating point on a DC rail.
+* Output error at the committed trim code, and untrimmed from codes 7 and 8, from converged operating points on a DC rail.
 .include circuits/quarel.spice
 .include circuits/regulator.spice
 .include benches/trim_ties.spice
@@ -14,9 +14,22 @@ xsupply vrect 0 vout pg vfb vfb t0 t1 t2 t3 vref pbias supply
 
 xties vrect 0 t0 t1 t2 t3 trim_ties bit0={trim0} bit1={trim1} bit2={trim2} bit3={trim3}
 .include benches/nodesets.spice
+.csparam rail = {vdd}
 
 .control
 option reltol=1e-5 gmin=1e-15
+set target = "$&rail"
+
+* find the core gate at 2.0 V
+* The mismatch draw holds across reset, so the gate found here is the one to hint at the target rail.
+alterparam vdd = 2.0
+reset
+op
+let found = v(xsupply.xreference.ngate)
+echo "core gate at 2.0 V: $&found V"
+alterparam hint_ngate = $&found
+alterparam vdd = $target
+reset
 
 * trimmed operating point
 op

@@ -4,9 +4,10 @@
 
 * core PMOS mirror
 * Wide devices keep the core in moderate inversion so that the cascodes fit at 1.5 V, ss, 0 C.
-* Gate area is kept small because the core nodes charge from 0.5 uA and set the start-up time.
-xmp1 pa pgate VRECT VRECT sg13_hv_pmos w=10u l=2.5u ng=2
-xmp2 pb pgate VRECT VRECT sg13_hv_pmos w=10u l=2.5u ng=2
+* The pair carries most of the random error of VREF, so each device keeps 64 um2. Every mirror device
+* shares the 4 um length, because a shorter output device would shift the ratio.
+xmp1 pa pgate VRECT VRECT sg13_hv_pmos w=16u l=4u ng=2
+xmp2 pb pgate VRECT VRECT sg13_hv_pmos w=16u l=4u ng=2
 xmpc1 ngate vbp pa VRECT sg13_hv_pmos w=20u l=1u ng=2
 xmpc2 pgate vbp pb VRECT sg13_hv_pmos w=20u l=1u ng=2
 
@@ -20,13 +21,13 @@ xmnc2 pgate vbn nb VSS sg13_hv_nmos w=10u l=2u ng=1
 xrs ns VSS VSS rppd w=1u l=640u b=0
 
 * output branch
-xmp3 pc pgate VRECT VRECT sg13_hv_pmos w=20u l=2.5u ng=4
+xmp3 pc pgate VRECT VRECT sg13_hv_pmos w=32u l=4u ng=4
 xmpc3 VREF vbp pc VRECT sg13_hv_pmos w=40u l=1u ng=4
 xro VREF nd VSS rppd w=1u l=800u b=0
 xmnd nd nd VSS VSS sg13_hv_nmos w=10u l=10u ng=1
 
 * NMOS cascode bias
-xmp4 pd pgate VRECT VRECT sg13_hv_pmos w=5u l=2.5u ng=1
+xmp4 pd pgate VRECT VRECT sg13_hv_pmos w=8u l=4u ng=1
 xmpc4 vbn vbp pd VRECT sg13_hv_pmos w=10u l=1u ng=1
 xmnb vbn vbn nbn VSS sg13_hv_nmos w=5u l=2u ng=1
 xrbn nbn VSS VSS rhigh w=1u l=700u b=0
@@ -44,9 +45,12 @@ xmpu PBIAS PBIAS VRECT VRECT sg13_hv_pmos w=1u l=8u ng=1
 
 * start-up leg
 * The pull-up is long so that it wastes well under 0.1 uA at 2 V once the core runs.
-* The pull-down sinks several uA during the rail ramp, and the wide release device drops it as soon as ngate rises.
+* The pull-down sinks several uA during the rail ramp, and the wide release devices drop it as soon as ngate rises.
+* The release needs vbn as well as ngate, because ngate can float high with no core current while vbn,
+* fed from the core through mp4 into a diode and resistor, sits at 0 V whenever the core carries no current.
 xmsu start VSS VRECT VRECT sg13_hv_pmos w=0.15u l=60u ng=1
-xmsd start ngate VSS VSS sg13_hv_nmos w=20u l=1u ng=1
+xmsd start ngate nsd VSS sg13_hv_nmos w=20u l=1u ng=1
+xmsdc nsd vbn VSS VSS sg13_hv_nmos w=20u l=1u ng=1
 xms1 pgate start nsr VSS sg13_hv_nmos w=4u l=1u ng=1
 xrsr nsr VSS VSS rhigh w=1u l=120u b=0
 * Kick the start node from the rail ramp, because the pull-up alone takes microseconds.

@@ -14,12 +14,12 @@ The step run of bias_startup (schematic) gives these figures with the faster cor
 ======== ====== ============== ============== ============== ==============
 Corner   Rail   VREF settles   VSET/VREF      VSET settles   VTRIP/VSET
 ======== ====== ============== ============== ============== ==============
-tt       1.5 V  2.19 us        0.5008         2.18 us        0.950
-tt       3.0 V  1.23 us        0.5007         1.43 us        0.950
-ss_cold  1.5 V  2.84 us        0.4974         3.47 us        0.950
-ss_cold  3.0 V  2.27 us        0.4977         2.79 us        0.950
-ff_hot   1.5 V  1.74 us        0.5046         1.67 us        0.950
-ff_hot   3.0 V  1.69 us        0.5042         2.60 us        0.950
+tt       1.5 V  2.06 us        0.5006         2.01 us        0.950
+tt       3.0 V  2.12 us        0.5006         2.14 us        0.950
+ss_cold  1.5 V  2.00 us        0.4967         3.23 us        0.950
+ss_cold  3.0 V  1.71 us        0.4977         1.85 us        0.950
+ff_hot   1.5 V  2.31 us        0.5038         2.91 us        0.950
+ff_hot   3.0 V  2.25 us        0.5036         2.78 us        0.950
 ======== ====== ============== ============== ============== ==============
 
 VSET over VREF is read 2 us after VREF settles. Settling times count from the start of the rail step and use a 1% band.

@@ -22,7 +22,7 @@ The changes, all in the reference, are listed below.
 ========================= ======================== ==========================================
 Part                      Before                   After
 ========================= ======================== ==========================================
-PMOS mirror (each unit)   20/5 um, ng 2            10/2.5 um, ng 2 (same W/L, a quarter of the area)
+PMOS mirror (each unit)   20/5 um, ng 2            16/4 um, ng 2 (same W/L, 64% of the area)
 NMOS partner, mn2         40/10 um, ratio 4        40/5 um, ratio 8
 Degeneration rppd         490 um                   640 um (keeps VREF and the core current)
 Start-up pull-down        1/1 um, 280 um rhigh     4/1 um, 120 um rhigh
@@ -32,33 +32,33 @@ Soft-start pair and copy  97 um rhigh, 36 um cap   201 um rhigh, 25 um cap (same
 Upper balance capacitor   21.75 um square          7 um square
 ========================= ======================== ==========================================
 
-The input device of the beta multiplier keeps its 100 um2. The ratio of 8 raises the PTAT voltage across the degeneration resistor by half, so the pair's offset counts for less than before, although the partner has half the area. The output mirror and the PMOS pair now have 25 and 50 um2 per device, so their share of the random error grows, which you should confirm with the mismatch run of the regulation testbench.
+The input device of the beta multiplier keeps its 100 um2. The ratio of 8 raises the PTAT voltage across the degeneration resistor by half, so the pair's offset counts for less than before, although the partner has half the area. The PMOS mirror was first cut to 10/2.5 um, a quarter of its area, but that left VREF outside its mismatch budget, as the note on the reference mismatch describes, so every mirror device now has a 4 um length.
 
 The narrow divider units keep the same resistance with a third of the substrate capacitance. Most of the old upper balance capacitor only compensated the string's own capacitance, so it shrank from 21.75 to 7 um. The soft-start capacitor was not cut further, because below about 0.5 pF the gate load on VSET varies enough between corners to move the tap by more than 1%.
 
 Results
 -------
 
-The step run of bias_startup (``signoff sim signoff/quarel.toml bias_startup --corner C --at vdd=1.5,3.0``, schematic) gives these figures. Times count from the start of the rail step, so the rail passes 1.5 V at 1.0 us on the 1.5 V step and at 0.5 us on the 3.0 V step.
+The step run of bias_startup (``signoff sim signoff/quarel.toml bias_startup --corner C --at vdd=1.5,3.0``, schematic) gives these figures with the 16/4 um mirror and the start-up release of the note on the reference zero-current state. Times count from the start of the rail step, so the rail passes 1.5 V at 1.0 us on the 1.5 V step and at 0.5 us on the 3.0 V step.
 
 ======== ====== ======= ============== ============== ============== ============
 Corner   Rail   VREF    VREF settles   VSET/VREF      VSET settles   VTRIP/VSET
 ======== ====== ======= ============== ============== ============== ============
-tt       1.5 V  0.893   2.19 us        0.5008         2.18 us        0.950
-tt       3.0 V  0.893   1.23 us        0.5007         1.43 us        0.950
-ss_cold  1.5 V  0.929   2.84 us        0.4974         3.47 us        0.950
-ss_cold  3.0 V  0.929   2.27 us        0.4977         2.79 us        0.950
-ff_hot   1.5 V  0.856   1.74 us        0.5046         1.67 us        0.950
-ff_hot   3.0 V  0.858   1.69 us        0.5042         2.60 us        0.950
+tt       1.5 V  0.893   2.06 us        0.5006         2.01 us        0.950
+tt       3.0 V  0.893   2.12 us        0.5006         2.14 us        0.950
+ss_cold  1.5 V  0.929   2.00 us        0.4967         3.23 us        0.950
+ss_cold  3.0 V  0.929   1.71 us        0.4977         1.85 us        0.950
+ff_hot   1.5 V  0.856   2.31 us        0.5038         2.91 us        0.950
+ff_hot   3.0 V  0.857   2.25 us        0.5036         2.78 us        0.950
 ======== ====== ======= ============== ============== ============== ============
 
-VREF is taken after the 100 us ramp of the same testbench. At ss_cold and 1.5 V, VREF still needs 1.8 us after the rail passes 1.5 V, against the 1 us that the start-up budget allows. The remaining time is the core relaxing from the kick at 0 C, where the devices are slowest.
+VREF is taken after the 100 us ramp of the same testbench. At ff_hot and 1.5 V, VREF still needs 1.3 us after the rail passes 1.5 V, against the 1 us that the start-up budget allows. The remaining time is the core relaxing from the kick.
 
-The reference draws 3.21 uA from a 2.0 V rail at tt (3.22 uA before). VREF moves by 1.5 mV from 0 to 70 C at tt and 2.0 V (4.4 mV before). With the rail lowered to 1.1 V, VREF stays within 0.1% of its value at 2.0 V at every corner, both after a drop from 2.0 V and after a ramp that stops at 1.1 V.
+The reference draws 3.21 uA from a 2.0 V rail at tt (3.22 uA before), of which the start-up pull-up takes 0.09 uA. VREF moves by 1.0 mV from 0 to 70 C at tt and 2.0 V (4.4 mV before). With the rail lowered to 1.1 V, VREF stays within 0.1% of its value at 2.0 V at every corner, both after a drop from 2.0 V and after a ramp that stops at 1.1 V.
 
 A smaller soft-start capacitor (18 um square behind 388 um of rhigh) brought VREF within 1.9 us at every corner, but VSET over VREF then spread from 0.494 at ss_cold to 0.507 at ff_hot two microseconds after VREF settled, outside the 1% band at both ends.
 
 Operating points with mismatch
 ------------------------------
 
-The release of the start-up leg senses ngate. With the NMOS cascode bias low, ngate can float high with no current in the core, so the DC equations have a zero-current solution in which the start-up leg is off. A transient from a rail ramp does not reach it, but an operating point can. In the first operating point of the regulation testbench (ss_cold, 1.5 V, 0.5 mA, samples 1 to 30, schematic) VREF landed near 0 V in 1 of 30 samples (sample 18). The previous reference landed there in 3 of 30 (samples 12, 16 and 19). Moving the release gate from ngate to the diode node below VREF removed every such case in the same 30 samples, but it delays the hand-over, and VREF then settled in 1.2 to 3.6 us on the step run. That variant is not used yet, so the regulation testbench under mismatch still depends on its nodesets to find the working state.
+The release of the start-up leg used to sense ngate alone, which left a zero-current solution in the operating point. The note on the reference zero-current state describes it and the second release device that removed it.
