@@ -4,7 +4,6 @@ QUAREL start-up
 .include circuits/regulator.spice
 .include benches/link.spice
 .include benches/trim_ties.spice
-.param drive_factor=1.2
 
 * link, macro, off-macro parts
 xlink rfp rfn link drive={drive_factor * drive_min} ton=10n trise=20n

@@ -50,6 +50,13 @@ def split_title(text):
 def compose(deck, header, netlist, params):
     """Build a whole deck: title, corner header, cells, parameters, bench body."""
     title, body = split_title(Path(deck).read_text())
+
+    # A later .param wins in ngspice, so a default in the deck would hide the value given here.
+    for line in body.splitlines():
+        if line.lower().startswith(".param"):
+            for name in re.findall(r"([A-Za-z_][A-Za-z0-9_]*)\s*=", line):
+                if name in params:
+                    raise RunError(f"the deck sets {name} itself, which would hide the given value")
     parts = [title, Path(header).read_text(), f".include {netlist}"]
     if params:
         parts.append(".param " + " ".join(f"{key}={value}" for key, value in params.items()))

@@ -18,6 +18,17 @@ def test_compose_places_parameters_before_the_body(tmp_path):
     assert lines.index(".param trim0=1 drive_min=3.1") < lines.index("r1 a 0 {rload}")
 
 
+def test_deck_default_that_hides_a_parameter_fails(tmp_path):
+    print("a deck that sets drive_factor itself would override the command line")
+    deck = tmp_path / "bench.sp"
+    deck.write_text("bench title\n.param drive_factor=1.2 iload=500u\nr1 a 0 1k\n.end\n")
+    header = tmp_path / "header.spice"
+    header.write_text(".temp 27\n")
+    with pytest.raises(run.RunError):
+        run.compose(deck, header, "/cells.spice", {"drive_factor": "2.0"})
+    assert ".param drive_factor=1.2 iload=500u" in run.compose(deck, header, "/cells.spice", {"trim0": 1})
+
+
 def test_deck_without_title_fails(tmp_path):
     deck = tmp_path / "bench.sp"
     deck.write_text("\nr1 a 0 1k\n")
