@@ -38,14 +38,20 @@ xmcgb vcg vcg VSS VSS sg13_hv_nmos w=1u l=8u ng=1
 * indirect Miller capacitor
 xcc VOUT cgs cap_cmim w=26u l=26u
 
+* clamp on the common-gate source
+* A fast VOUT ramp at start-up lifts CGS through the Miller capacitor and turns the common-gate device off, which left the pass gate at VRECT for about 1 us.
+* The diode stops CGS about 0.3 V above its normal level, where it carries no current in regulation.
+xmclamp cgs cgs VSS VSS sg13_hv_nmos w=10u l=1u ng=2
+
 * pass device
 * Sized for 0.35 V of drop at 0.5 mA, ss, 0 C, with the gate still above 0.35 V.
 xmpass VOUT gate VRECT VRECT sg13_hv_pmos w=100u l=0.5u ng=10
 
 * hold-off
 * Two PBIAS units lift READY against the resistor, so the pull-up lets go once PBIAS carries half of its current at 3.0 V. With no bias the resistor holds READY low and the pass gate at VRECT.
+* The capacitor only keeps READY low while the rail ramps. A larger one delays the release by about 0.1 us.
 xrready ready VSS VSS rhigh w=0.5u l=2200u b=0
-xcready ready VSS cap_cmim w=10u l=10u
+xcready ready VSS cap_cmim w=7u l=7u
 xmpu gate ready VRECT VRECT sg13_hv_pmos w=1u l=1u ng=1
 
 * overshoot window detector
