@@ -222,3 +222,27 @@ working. Moderate findings put a margin or a corner at risk.
      - moderate
      - Input pair bulks tied to the tail.
      - loop and regulation benches at 1.5 V, ss_cold
+
+Changes to the plan
+-------------------
+
+Two changes made while the first cut was built depart from the plan. They have not yet had a review of their own by reviewers who had no part in them, and signoff/pending lists that.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Change
+     - Reason
+     - Covered by
+   * - Rail limiter beside the rectifier, referred to VREF and biased from PBIAS
+     - R20: at 3.0 V rectified some rectifier device passes 3.0 V
+     - overstress and startup benches (device_v_max), quiescent bench
+       (limiter leakage counted), efficiency bench (limiter absent, as on
+       the rectifier alone)
+   * - Slew enhancer drives a current-limited discharge of VOUT while FB is
+       above its window, and adds no current to the pass gate
+     - Gate drivers in both directions made a limit cycle between 0.6 and
+       1.9 V during power-up at 0.5 mA (doc/notes/regulator-load-release.rst)
+     - load-step bench, startup bench (overshoot_pct), loop bench
+       (enhancer idle at the operating point)
