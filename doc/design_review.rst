@@ -5,7 +5,7 @@ The plan was reviewed before design work by reviewers who had only the
 specification and the plan. Each finding below gives the case that failed, how
 serious it is, what was changed and which bench or run now covers it. A
 second set of cases (R17 to R19) was found later by reading the plan, and
-each was then run on the schematic.
+a third (R20 to R28) by running the first cut of the circuit on the schematic.
 
 Serious findings make a binding row fail or stop a circuit or bench from
 working. Moderate findings put a margin or a corner at risk.
@@ -155,7 +155,8 @@ working. Moderate findings put a margin or a corner at risk.
      - serious
      - Reduced gate swing on both pairs, with the clamp holding the NMOS
        gate's low level near 0 V.
-     - efficiency bench at 3.0 V rectified, device-voltage project row
+     - overstress bench (row device_voltage_overdrive), efficiency bench at
+       2.0 V and 0.5 mA (row device_voltage_rectifier)
    * - R20
      - The off NMOS sees VRECT plus the PMOS drop between drain and source,
        so at 3.0 V rectified some device passes 3.0 V whatever the gate
@@ -193,15 +194,17 @@ working. Moderate findings put a margin or a corner at risk.
        unit that released the pass gate, so the regulator collapsed from
        2.6 V rectified at tt.
      - serious
-     - Hold-off released by reference currents, independent of the rail.
+     - READY is lifted by two PBIAS units against 6 MOhm of rhigh, so the
+       hold-off lets go once the reference runs, at any rail.
      - regulation and line benches at 1.5 and 3.0 V, startup bench
    * - R25
      - The VSET divider's speed-up capacitors ignored the soft-start
        capacitor, so VSET settled with a 20 to 33 us tail and start-up took
        about 25 us.
      - serious
-     - Capacitive and resistive ratios matched at the tap, counting the
-       soft-start capacitor.
+     - The upper half of the divider copies the soft-start branch, and a
+       trimmed capacitor balances the rest, so the tap follows half of VREF
+       at every frequency. The reference start was also made faster.
      - bias_startup bench (VSET over VREF against time), startup bench
    * - R26
      - At ff_hot, 2.0 V and 10 uA the first-cut loop had 43 degrees.
@@ -212,15 +215,20 @@ working. Moderate findings put a margin or a corner at risk.
      - At ss_cold the operating point fell back to a transient one and gave
        VSET 17% low, and one loop operating point had no loop gain.
      - serious
-     - Nodesets in benches/nodesets.spice, and quarel.run fails on source
-       stepping failures and transient operating points. Every regulation
-       operating point prints VSET over VREF, held to 0.5 within 0.5%.
-     - tests/test_run.py, rows vset_ratio and loop_operating_point
+     - Every supply node is hinted from one fitted core voltage
+       (benches/nodesets.spice), the reference's start-up leg now lets go
+       only when the core carries current, so the zero-current state is no
+       DC solution, and quarel.run fails on source stepping failures and
+       transient operating points. Every regulation operating point prints
+       VSET over VREF, held to 0.5 within 0.5%.
+     - tests/test_run.py, rows vset_ratio, loop_operating_point and
+       output_accuracy_mismatch (360 operating points)
    * - R28
      - The error amplifier's tail had 0.21 V of Vsd at 1.5 V, ss_cold, and
        carried 13% less than its mirror.
      - moderate
-     - Input pair bulks tied to the tail.
+     - Input pair bulks tied to the tail. The tail still has 0.24 V at
+       1.5 V, ss_cold, which signoff/pending lists.
      - loop and regulation benches at 1.5 V, ss_cold
 
 Changes to the plan
