@@ -113,7 +113,10 @@ def simulate(deck_text, folder, name, minutes=30):
 def corner_params(corner, given=()):
     """Trim bits and link drive for one corner, unless given on the command line."""
     params = {}
-    if not any(f"trim{bit}" in given for bit in range(4)):
+    bits = [f"trim{bit}" in given for bit in range(4)]
+    if any(bits) and not all(bits):
+        raise RunError("give all four trim bits or none")
+    if not any(bits):
         code = tables.trim_code(corner)
         params.update({f"trim{bit}": (code >> bit) & 1 for bit in range(4)})
     if "drive_min" not in given:

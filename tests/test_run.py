@@ -63,6 +63,12 @@ def test_nonzero_exit_is_caught():
         run.check_log("vout_v = 1.1\n", 1)
 
 
+def test_partial_trim_code_fails():
+    print("one trim bit given without the other three")
+    with pytest.raises(run.RunError):
+        run.corner_params("tt", {"trim0": "1"})
+
+
 def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
