@@ -74,4 +74,4 @@ You need ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Python 3.11 with num
 
 To run one testbench at one corner while you work, use `signoff sim signoff/quarel.toml BENCH --corner tt`.
 
-The last CI run on a clean clone took 1904 s (32 minutes) on 8 cores, most of it the 10 us carrier-gap runs and the 360 mismatch operating points.
+The last CI run on a clean clone took 1769 s (30 minutes) on 8 cores, most of it the 10 us carrier-gap runs and the 360 mismatch operating points.
