@@ -3,8 +3,11 @@
 CONFIG := signoff/quarel.toml
 PYTHON ?= python3
 CORNER ?= tt
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
+DRAWN := rectifier regulator_core
 
-.PHONY: all chain test deps signoff trim-table minimum-drive clean
+.PHONY: all chain test deps signoff trim-table minimum-drive layout crossings clean
 
 # Run the whole chain at the typical corner
 all: chain
@@ -28,6 +31,20 @@ trim-table:
 
 minimum-drive:
 	$(PYTHON) -m quarel.drive write
+
+# Run each block's shortest testbench at the crossings of the ranges
+crossings:
+	$(PYTHON) -m quarel.crossings
+
+# Draw the layouts from their scripts
+.SECONDEXPANSION:
+# Each cell is drawn in a folder of its own, so that generated subcells never collide.
+layout: $(foreach cell,$(DRAWN),build/layout/$(cell)/$(cell).gds)
+
+build/layout/%.gds: layout/$$(notdir $$*).tcl
+	rm -rf $(@D) && mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
+	if [ -f layout/$(notdir $*)_gds.py ]; then $(KLAYOUT_PYTHON) layout/$(notdir $*)_gds.py $@; fi
 
 clean:
 	rm -rf build

@@ -110,14 +110,20 @@ def simulate(deck_text, folder, name, minutes=30):
     return log
 
 
-def corner_params(corner, given=()):
-    """Trim bits and link drive for one corner, unless given on the command line."""
+def corner_params(corner, given=(), code=None):
+    """Trim bits and link drive for one corner, unless given on the command line.
+
+    A corner outside the trim table (a crossing of the ranges) names its code with the corner parameter trim_code.
+    """
     params = {}
     bits = [f"trim{bit}" in given for bit in range(4)]
     if any(bits) and not all(bits):
         raise RunError("give all four trim bits or none")
     if not any(bits):
-        code = tables.trim_code(corner)
+        if code is None:
+            code = tables.trim_code(corner)
+        elif code not in range(16):
+            raise RunError(f"trim_code {code} is not 0 to 15")
         params.update({f"trim{bit}": (code >> bit) & 1 for bit in range(4)})
     if "drive_min" not in given:
         params["drive_min"] = tables.minimum_drive()
@@ -146,7 +152,13 @@ def main(argv=None):
             if not key or not value:
                 raise RunError(f"bad parameter {item!r}")
             given[key] = value
-        params = corner_params(env["SIGNOFF_CORNER"], given)
+        code = os.environ.get("SIGNOFF_TRIM_CODE")
+        if code is not None:
+            try:
+                code = int(float(code))
+            except ValueError as error:
+                raise RunError(f"trim_code {code!r} is not a number") from error
+        params = corner_params(env["SIGNOFF_CORNER"], given, code)
         params.update(given)
         name = Path(args.deck).stem
         code = sum(int(params[f"trim{bit}"]) << bit for bit in range(4))

@@ -69,6 +69,16 @@ def test_partial_trim_code_fails():
         run.corner_params("tt", {"trim0": "1"})
 
 
+def test_corner_outside_table_takes_given_code():
+    print("a crossing corner that names code 5 gets bits 1, 0, 1, 0")
+    params = run.corner_params("ss_fast_passives", {}, 5)
+    assert [params[f"trim{bit}"] for bit in range(4)] == [1, 0, 1, 0]
+    with pytest.raises(run.RunError):
+        run.corner_params("ss_fast_passives", {}, 16)
+    with pytest.raises(run.tables.TableError):
+        run.corner_params("ss_fast_passives", {})
+
+
 def test_missing_environment_fails(monkeypatch):
     for name in ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR", "SIGNOFF_CORNER"):
         monkeypatch.delenv(name, raising=False)
