@@ -10,10 +10,14 @@ QUAREL carrier gap
 xlink rfp rfn link drive={1.2 * drive_min} ton=0 trise=20n toff={tgap_start} tgap={gap}
 creservoir vrect 0 200p
 cload vout 0 100p
-iload vout 0 {iload}
+* The load stops drawing below 0.1 V as a real one does. An ideal sink would drive VOUT about 0.9 V below VSS during
+* a long gap at 0.5 mA, onto the junctions of the output devices, and the macro would then restart from there.
+bload vout 0 i = {iload} * min(1, max(0, v(vout)) / 0.1)
 xquarel rfp rfn vrect vout pg t0 t1 t2 t3 0 quarel
 xties vrect 0 t0 t1 t2 t3 trim_ties bit0={trim0} bit1={trim1} bit2={trim2} bit3={trim3}
-.ic v(vrect)={vrect_start} v(vout)=1.1
+.ic v(vrect)={vrect_start}
+.include benches/nodesets.spice
+.include benches/macro_nodesets.spice
 vgap_probe gap_probe 0 {gap}
 rgap_probe gap_probe 0 1meg
 .tran 0.1n {tgap_start + gap + 5u} 0 0.1n

@@ -13,11 +13,29 @@ cload vout 0 100p
 iload vout 0 {iload}
 xquarel rfp rfn vrect vout pg t0 t1 t2 t3 0 quarel
 xties vrect 0 t0 t1 t2 t3 trim_ties bit0={trim0} bit1={trim1} bit2={trim2} bit3={trim3}
-.ic v(vrect)={vrect_start} v(vout)=1.1
+.ic v(vrect)={vrect_start}
+.include benches/nodesets.spice
+.include benches/macro_nodesets.spice
+.csparam rail_start = {vrect_start}
 
 .control
 option method=gear reltol=1e-4
-save v(vrect) v(vout) v(pg)
+save v(vrect) v(vout) v(pg) v(xquarel.xsupply.xreference.ngate)
+set target = "$&rail_start"
+
+* find the core gate at 2.0 V
+* A short transient gives the operating point with the rail held by its initial condition, which op would not.
+alterparam vdd = 2.0
+alterparam vrect_start = 2.0
+reset
+tran 0.1n 0.2n
+let found = v(xquarel.xsupply.xreference.ngate)[0]
+echo "core gate at 2.0 V: $&found V"
+alterparam hint_ngate = $&found
+alterparam vdd = $target
+alterparam vrect_start = $target
+reset
+
 tran 0.1n 4u 0 0.1n
 
 * settled figures over the last microsecond

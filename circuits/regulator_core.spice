@@ -23,8 +23,11 @@ xmnb db db VSS VSS sg13_hv_nmos w=2u l=4u ng=1
 * output mirrors, ratio 1 to 2
 xmna2 dpc da VSS VSS sg13_hv_nmos w=4u l=4u ng=2
 xmnb2 cgs db VSS VSS sg13_hv_nmos w=4u l=4u ng=2
-xmpd dp dp VRECT VRECT sg13_hv_pmos w=4u l=4u ng=1
-xmpo gate dp VRECT VRECT sg13_hv_pmos w=4u l=4u ng=1
+* Each PMOS mirror device is two halves so that the pair can be drawn interleaved.
+xmpd1 dp dp VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1
+xmpd2 dp dp VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1
+xmpo1 gate dp VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1
+xmpo2 gate dp VRECT VRECT sg13_hv_pmos w=2u l=4u ng=1
 
 * cascode on the mirrored branch
 * A copy of the common-gate device holds both NMOS outputs at the same drain voltage, so the offset does not move with VRECT.
@@ -68,13 +71,4 @@ xmsk2 shigh sref VSS VSS sg13_hv_nmos w=11u l=2u ng=11
 xmdis VOUT shigh sdis VSS sg13_hv_nmos w=20u l=0.5u ng=4
 xmdisc sdis vcg VSS VSS sg13_hv_nmos w=10u l=1u ng=2
 
-* wire loads
-xw1 gate VSS cparasitic c=10f
-xw2 cgs VSS cparasitic c=5f
-xw3 tail VSS cparasitic c=3f
-xw4 dp VSS cparasitic c=3f
-xw9 dpc VSS cparasitic c=2f
-xw5 ready VSS cparasitic c=3f
-xw6 slow VSS cparasitic c=2f
-xw7 shigh VSS cparasitic c=2f
 .ends regulator_core

@@ -19,6 +19,12 @@ FAILURE = re.compile(
 )
 
 
+HINTS = ROOT / "benches" / "nodesets.spice"
+
+# Nets of the supply that are pins of the whole macro keep their names when the hints move into it.
+MACRO_PORTS = {"vrect", "vout", "pg"}
+
+
 class RunError(RuntimeError):
     """A bench that could not run or gave no figure."""
 
@@ -47,9 +53,27 @@ def split_title(text):
     return lines[0], "\n".join(lines[1:])
 
 
-def compose(deck, header, netlist, params):
+def scoped_hints(scope, path=HINTS):
+    """The supply's operating-point hints, moved under the instance that holds the supply."""
+    text = Path(path).read_text()
+
+    def move(match):
+        net = match.group(1)
+        if net.lower() in MACRO_PORTS:
+            return match.group(0)
+        return f"v({scope}.{net})"
+
+    return re.sub(r"v\(([A-Za-z_][A-Za-z0-9_.]*)\)", move, text)
+
+
+def compose(deck, header, netlist, params, hint_scope=None):
     """Build a whole deck: title, corner header, cells, parameters, bench body."""
     title, body = split_title(Path(deck).read_text())
+    if hint_scope:
+        include = f".include {HINTS.relative_to(ROOT)}"
+        if include not in body.splitlines():
+            raise RunError(f"the deck has no line '{include}' to move under {hint_scope}")
+        body = body.replace(include, scoped_hints(hint_scope))
 
     # A later .param wins in ngspice, so a default in the deck would hide the value given here.
     for line in body.splitlines():
@@ -143,6 +167,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("deck", help="bench deck under benches/")
     parser.add_argument("--param", action="append", default=[], help="extra NAME=VALUE")
+    parser.add_argument("--hint-scope", help="instance that holds the supply, for its operating-point hints")
     args = parser.parse_args(argv)
     try:
         env = environment()
@@ -163,7 +188,7 @@ def main(argv=None):
         name = Path(args.deck).stem
         code = sum(int(params[f"trim{bit}"]) << bit for bit in range(4))
         print(f"running {name} at {env['SIGNOFF_CORNER']} with code {code}", file=sys.stderr)
-        text = compose(args.deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], params)
+        text = compose(args.deck, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], params, args.hint_scope)
         log = simulate(text, env["SIGNOFF_DIR"], name)
         found = figures(log)
         if not found:

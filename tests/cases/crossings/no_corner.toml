@@ -1,0 +1,1 @@
+include = "signoff/quarel.limits.toml"
