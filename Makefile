@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := rectifier regulator_core
 
-.PHONY: all chain test deps signoff trim-table minimum-drive layout crossings clean
+.PHONY: all chain test deps signoff trim-table minimum-drive layout extract pictures crossings clean
 
 # Run the whole chain at the typical corner
 all: chain
@@ -45,6 +45,15 @@ build/layout/%.gds: layout/$$(notdir $$*).tcl
 	rm -rf $(@D) && mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(CURDIR)/$< </dev/null
 	if [ -f layout/$(notdir $*)_gds.py ]; then $(KLAYOUT_PYTHON) layout/$(notdir $*)_gds.py $@; fi
+
+# Extract the rectifier and join its fingers, which ngspice would otherwise simulate one by one
+extract: layout
+	signoff extract layout/extract.toml rectifier
+	$(PYTHON) -m quarel.extract build/extracted/rectifier.spice build/extracted/rectifier_joined.spice
+
+# Draw the layout pictures of the documents
+pictures: layout
+	for cell in $(DRAWN); do $(KLAYOUT_PYTHON) layout/render.py build/layout/$$cell/$$cell.gds doc/layout-$$cell.png; done
 
 clean:
 	rm -rf build

@@ -18,8 +18,11 @@ creservoir vrect 0 200p
 iload vrect 0 {iload}
 .ic v(vrect)={vrect_start}
 
-* The rail settles with about 0.25 us after the preset dip, so only the last 21 cycles of 2.2 us are kept.
-.tran 0.05n 2.2u 1.99u 0.05n
+* The rail settles with about 0.25 us after the preset dip, so only the last 21 cycles of each run are kept.
+* The last run is 1 us longer, because the gate returns of the extracted switches at ss_cold still move the rail
+* by about 1 mV across the window at 2.2 us.
+.param tsettle=2.2u
+.tran 0.05n {tsettle} {tsettle - 0.21u} 0.05n
 
 .control
 option method=gear reltol=1e-4
@@ -47,8 +50,9 @@ set vrect_two = "$&vrect_second"
 echo "drive $drive_two V gives $vrect_two V"
 
 * refine by secant steps, a fixed count
-let step = 0
 set step = 0
+set tfrom = 2.0e-6
+set tend = 2.2e-6
 repeat 3
   let slope = ($vrect_two - $vrect_one) / ($drive_two - $drive_one)
   if abs(slope) < 1e-3
@@ -64,10 +68,17 @@ repeat 3
   set vrect_one = $vrect_two
   set drive_one = $drive_two
   set drive_two = "$&drive_next"
+  let count = $step + 1
+  set step = "$&count"
+  if $step = 3
+    set tfrom = 3.0e-6
+    set tend = 3.2e-6
+    alterparam tsettle = 3.2u
+  end
   alterparam drive_now = $drive_two
   reset
   run
-  meas tran vrect_step avg v(vrect) from=2u to=2.2u
+  meas tran vrect_step avg v(vrect) from=$tfrom to=$tend
   set vrect_two = "$&vrect_step"
   echo "drive $drive_two V gives $vrect_two V"
 end

@@ -37,13 +37,4 @@ xrp2 GP2 VRECT VSS rhigh w=0.5u l=340u b=0
 xkp1 GP1 GP2 VRECT VRECT sg13_hv_pmos w=10u l=0.4u
 xkp2 GP2 GP1 VRECT VRECT sg13_hv_pmos w=10u l=0.4u
 
-* Wire loads
-xwrfp RFP VSS cparasitic c=5f
-xwrfn RFN VSS cparasitic c=5f
-xwrect VRECT VSS cparasitic c=5f
-xwgn1 GN1 VSS cparasitic c=2f
-xwgn2 GN2 VSS cparasitic c=2f
-xwgp1 GP1 VSS cparasitic c=2f
-xwgp2 GP2 VSS cparasitic c=2f
-
 .ends rectifier

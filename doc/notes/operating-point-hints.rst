@@ -38,3 +38,10 @@ ff_hot        120 of 120  -0.14 to -0.33%  -4.90 to +4.44%         10.7 to 34.2 
 ============  ==========  ===============  ======================  ===============  ==================
 
 PG was asserted in every sample, and no run needed gmin or source stepping. A run takes about 3 s, so the 360 runs take about 3 minutes a corner on two cores. The error figures move with the trim table and the circuits. The hints must follow a change of the circuits, as described above.
+
+The whole chain on the link
+---------------------------
+
+The chain testbench starts its transient from an operating point with the rail held by an initial condition and VOUT preset to 1.1 V. At ss_cold that point failed gmin and source stepping and ngspice fell back to a transient operating point, so chain_regulation and the carrier-gap rows were voided there (``signoff sim signoff/quarel.toml chain --corner ss_cold``, schematic). Two things stood in the way. The supply's hints name nodes under the instance xsupply, while the chain holds the supply inside the macro instance xquarel, so none of them applied. With the hints moved under xquarel the point still failed at every rail tried except 2.0 and 2.1 V, because the rectifier and the limiter had no hints. With no carrier both switch pairs are off and RFP and RFN float near the rail on the PMOS leakage, and the limiter's comparator nodes were left to Newton.
+
+The fix has three parts. quarel.run moves the supply's hints under the instance that holds the supply (``--hint-scope xquarel``), keeping the names of the macro's pins. benches/macro_nodesets.spice hints the rectifier's RF and gate nodes and every limiter node, fitted from converged points at ss_cold. The preset on VOUT was dropped, because it held the loop open at the operating point and drove the amplifier to a rail. The chain testbench first solves at 2.0 V, as the DC testbenches do, and reads the core gate for hint_ngate. The operating point then converged at 1.8, 1.9, 1.95, 2.1 and 2.3 V (exploratory copies, ss_cold, schematic), and ``signoff sim signoff/quarel.toml chain --corner ss_cold`` gave -0.21% with PG asserted. The carrier-gap testbench takes the same hints.

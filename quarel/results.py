@@ -1,0 +1,107 @@
+"""Results table of a sign-off run, one column a corner."""
+
+import argparse
+import csv
+import math
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+CORNERS = ("tt", "ss_cold", "ff_hot")
+
+
+class ResultsError(RuntimeError):
+    """A record that cannot be read."""
+
+
+def specs(config):
+    """Rows of a configuration and its includes, by name."""
+    found = {}
+    data = tomllib.loads((ROOT / config).read_text())
+    include = data.get("include")
+    for path in [include] if isinstance(include, str) else include or []:
+        found.update(specs(path))
+    for row in data.get("spec", []):
+        found[row["name"]] = row
+    return found
+
+
+def margin(value, row):
+    """Distance to the nearer bound; negative when the row is missed."""
+    bounds = []
+    if "min" in row:
+        bounds.append(value - row["min"])
+    if "max" in row:
+        bounds.append(row["max"] - value)
+    if not bounds:
+        raise ResultsError(f"row {row['name']} has no bound")
+    return min(bounds)
+
+
+def worst(records, rows):
+    """The value nearest its bound, for each row and corner."""
+    table = {}
+    for record in records:
+        name = record["row"]
+        if name not in rows:
+            raise ResultsError(f"values name row {name!r}, which no configuration holds")
+        corner = record["where"].split()[0].rstrip(",")
+        try:
+            value = float(record["value"])
+        except ValueError as error:
+            raise ResultsError(f"row {name} at {record['where']} has no number") from error
+        if not math.isfinite(value):
+            raise ResultsError(f"row {name} at {record['where']} is {value}")
+        key = (name, corner)
+        if key not in table or margin(value, rows[name]) < margin(table[key], rows[name]):
+            table[key] = value
+    return table
+
+
+def limit_text(row):
+    """The bound of a row as the table prints it."""
+    parts = []
+    if "min" in row:
+        parts.append(f"≥ {row['min']:g}")
+    if "max" in row:
+        parts.append(f"≤ {row['max']:g}")
+    return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
+
+
+def markdown(table, rows):
+    """One line a row, in the order of the configuration."""
+    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+    for name, row in rows.items():
+        cells = []
+        for corner in CORNERS:
+            value = table.get((name, corner))
+            cells.append("" if value is None else f"{value:.4g}" + ("" if margin(value, row) >= 0 else " (missed)"))
+        if not any(cells):
+            continue
+        label = name + (" (stretch)" if row.get("stretch") else "")
+        lines.append(f"| {label} | {limit_text(row)} | " + " | ".join(cells) + " |")
+    return "\n".join(lines)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("values", help="spec/values.csv of a sign-off run")
+    parser.add_argument("--config", default="signoff/quarel.toml")
+    args = parser.parse_args(argv)
+    try:
+        with open(args.values, newline="") as handle:
+            records = list(csv.DictReader(handle))
+        if not records:
+            raise ResultsError(f"{args.values} holds no value")
+        rows = specs(args.config)
+        print(f"results: {len(records)} values of {len(rows)} rows", file=sys.stderr)
+        print(markdown(worst(records, rows), rows))
+    except (ResultsError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
+        print(f"quarel.results: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

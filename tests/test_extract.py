@@ -1,0 +1,48 @@
+# Finger joining tests
+
+from pathlib import Path
+
+import pytest
+
+from quarel import extract
+
+CASES = Path(__file__).parent / "cases" / "extract"
+
+
+def devices(text):
+    return [line.split() for line in text.splitlines() if line.startswith("X")]
+
+
+def test_parallel_fingers_join():
+    print("two fingers on the same nets, drawn in either direction, become one device of ng 2")
+    text, before, after = extract.join((CASES / "fingers.spice").read_text())
+    assert (before, after) == (5, 4)
+    joined = [words for words in devices(text) if words[0] == "X0"][0]
+    params = dict(word.split("=") for word in joined[6:])
+    assert params["ng"] == "2"
+    assert float(params["w"]) == pytest.approx(10e-6)
+    assert float(params["ad"]) == pytest.approx(1.9e-12)
+
+
+def test_other_elements_kept():
+    print("a finger on another net, another length, the resistor and the capacitor stay")
+    text, _, _ = extract.join((CASES / "fingers.spice").read_text())
+    names = [words[0] for words in devices(text)]
+    assert names == ["X0", "X2", "X3", "X4", "X5"]
+    assert "Cw0 A VSS 1.5e-15" in text
+    assert text.splitlines()[1] == ".subckt pair A B VDD VSS"
+
+
+def test_garbled_line_fails():
+    print("a MOS line with a parameter and no value")
+    with pytest.raises(extract.ExtractError):
+        extract.join("X0 A G VSS VSS sg13_hv_nmos w=5u l\n")
+    with pytest.raises(extract.ExtractError):
+        extract.join("X0 A G VSS VSS sg13_hv_nmos w=5q l=1u\n")
+
+
+def test_netlist_without_mos_fails(tmp_path):
+    print("a netlist with no MOS is no extraction of these cells")
+    source = tmp_path / "empty.spice"
+    source.write_text(".subckt empty A\nR1 A 0 1k\n.ends empty\n")
+    assert extract.main([str(source), str(tmp_path / "out.spice")]) == 1
