@@ -10,9 +10,10 @@ QUAREL carrier gap
 xlink rfp rfn link drive={1.2 * drive_min} ton=0 trise=20n toff={tgap_start} tgap={gap}
 creservoir vrect 0 200p
 cload vout 0 100p
-* The load stops drawing below 0.1 V as a real one does. An ideal sink would drive VOUT about 0.9 V below VSS during
-* a long gap at 0.5 mA, onto the junctions of the output devices, and the macro would then restart from there.
-bload vout 0 i = {iload} * min(1, max(0, v(vout)) / 0.1)
+* The load stops drawing below about 0.1 V as a real one does. An ideal sink would drive VOUT about 0.9 V below VSS
+* during a long gap at 0.5 mA, onto the junctions of the output devices, and the macro would then restart from there.
+* The knee is smooth, because a kinked one stalled the 10 us gap at VOUT near 0 V.
+bload vout 0 i = {iload} * 0.5 * (1 + tanh((v(vout) - 0.1) / 0.03))
 xquarel rfp rfn vrect vout pg t0 t1 t2 t3 0 quarel
 xties vrect 0 t0 t1 t2 t3 trim_ties bit0={trim0} bit1={trim1} bit2={trim2} bit3={trim3}
 .ic v(vrect)={vrect_start}

@@ -234,7 +234,7 @@ working. Moderate findings put a margin or a corner at risk.
 Changes to the plan
 -------------------
 
-Two changes made while the first cut was built depart from the plan. They have not yet had a review of their own by reviewers who had no part in them, and signoff/pending lists that.
+Two changes made while the first cut was built depart from the plan. They were then reviewed by a reviewer who had no part in them, and the findings follow the table.
 
 .. list-table::
    :header-rows: 1
@@ -254,3 +254,81 @@ Two changes made while the first cut was built depart from the plan. They have n
        1.9 V during power-up at 0.5 mA (doc/notes/regulator-load-release.rst)
      - load-step bench, startup bench (overshoot_pct), loop bench
        (enhancer idle at the operating point)
+
+Review of the changes
+---------------------
+
+The reviewer checked each suspected case with exploratory runs outside sign-off (whole macro on the link or supply core on a DC rail, regulator core from its extraction, the other cells schematic, cells as they stood before the later fix of the VREF start-up overshoot). Cases C1 to C5 and C7 are open and listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 40 9 24 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Suggested fix
+     - Should be covered by
+   * - C1
+     - A load release from 0.5 mA to 10 uA on the link lets the rail run
+       about 0.3 V past the limiter threshold, because the comparator lifts
+       the shunt gate at about 0.8 V/us. At ss_cold and 1.45 times the
+       minimum drive the devices reach 3.08 V.
+     - serious
+     - An output stage that pushes harder as the tap rises above VREF.
+     - a load-release case on the link at every corner, judged as
+       device_voltage_overdrive
+   * - C2
+     - With the rail held by the limiter at twice the minimum drive the
+       conduction drop adds to the rail: ss_cold 2.63 V rail and 3.02 V on
+       the devices, ff_hot at 2.5 times 3.06 V.
+     - serious
+     - A lower threshold at ss_cold, or one that falls as the shunt current
+       rises.
+     - overstress bench at every corner
+   * - C3
+     - The limiter threshold spreads by about 27 mV (1 sigma) over 30
+       mismatch samples (ss_cold mean plus 3 sigma 2.70 V).
+     - moderate
+     - Larger comparator devices, less gain of the tap on VREF error.
+     - a limiter bench with 30 samples
+   * - C4
+     - The window detector trips about 39 mV above VSET with 9.7 mV of
+       sigma, against 6.9 mV of amplifier offset, so the 3 sigma margin is
+       2.4 to 2.9 mV. A die 3.8 sigma out drew 32 uA of discharge in
+       regulation.
+     - moderate
+     - Larger sinks in strong inversion, or a window that does not rest on
+       the 11/16 current ratio.
+     - regulation bench printing the discharge current in every sample
+   * - C5
+     - After a load release the discharge starts about 0.5 us after the
+       edge, when VOUT has already peaked (+25%), and it lets go late.
+     - moderate
+     - More detector bias, less capacitance on shigh, a release level below
+       the trip level.
+     - load-step bench
+   * - C6
+     - The window detector (1.49 uA) and the limiter (0.68 uA) are not in
+       the plan's current budget. Without them the quiescent current at tt
+       would be about 8.8 uA.
+     - minor
+     - Bias the detector from one unit and add both blocks to the budget.
+     - quiescent bench
+   * - C7
+     - When the carrier returns after a 1 us gap at twice the minimum drive,
+       the shunt gate has been pulled to VSS and the kick lifts it by only a
+       third of the rise: ss_cold rail 3.44 V, devices 3.73 V.
+     - serious
+     - Hold the shunt gate near its operating level through a gap.
+     - carrier_gap at twice the minimum drive with device voltages
+   * - C8
+     - At start-up the detector's output rose to 0.61 V while FB was far
+       below VSET, before its sink reference had settled. It cost no
+       start-up time.
+     - minor
+     - Hold the detector output low until the sinks carry current.
+     - startup bench with the detector output saved
+
+The reviewer found sound: no shunt current at 2.0 V (0.18 pA at ss_cold, 1.4 nA at ff_hot, lowest threshold over 30 samples 2.43 V), no ringing of the limiter loop with the 200 pF reservoir, the kick hold at minimum drive (start-up within 8% with PG at 2.69 us at ff_hot), the discharge idle on the nominal die (1.3 pA), and the loop margin with the discharge partly on (83 to 85 degrees, one crossing).
+
