@@ -11,11 +11,9 @@ xrbot tap VSS VSS rhigh w=0.5u l=2282u b=0
 xmdiode nd nd VSS VSS sg13_hv_nmos w=1u l=10u ng=1
 
 * speed-up capacitors
-* They divide a rail step from VSS to slightly more than the tap's value at the threshold (0.35, counting
-* the input gate), so the tap is right during start-up, before the diode term has settled through about 2 MOhm.
-* The upper one is 15 um rather than 14 um, so a fast rail reads high for about a microsecond and the
-* hand-over from the kick at twice the minimum drive peaks near 2.5 V instead of 2.6 V.
-xctop VRECT tap cap_cmim w=15u l=15u
+* They divide a rail step from VSS to the tap's value at the threshold (0.35, counting the input gate),
+* so the tap is right during start-up, before the diode term has settled through about 2 MOhm.
+xctop VRECT tap cap_cmim w=14u l=14u
 xcbot tap VSS cap_cmim w=12u l=12u
 
 * comparator against VREF

@@ -45,15 +45,14 @@ xmpu PBIAS PBIAS VRECT VRECT sg13_hv_pmos w=1u l=8u ng=1
 
 * start-up leg
 * The pull-up is long so that it wastes well under 0.1 uA at 2 V once the core runs.
-* Both release devices take vbn, which is at 0 V whenever the core carries no current, so no
-* zero-current state exists. A release on ngate came too late on a fast rail, because ngate lags
-* the mirror behind 400 um2 of gate, and the core current then overshot.
-* The 150 um return keeps the pull-down near 4 uA, so pgate is not driven far below its final value.
+* The pull-down sinks several uA during the rail ramp, and the wide release devices drop it as soon as ngate rises.
+* The release needs vbn as well as ngate, because ngate can float high with no core current while vbn,
+* fed from the core through mp4 into a diode and resistor, sits at 0 V whenever the core carries no current.
 xmsu start VSS VRECT VRECT sg13_hv_pmos w=0.15u l=60u ng=1
-xmsd start vbn nsd VSS sg13_hv_nmos w=20u l=1u ng=1
+xmsd start ngate nsd VSS sg13_hv_nmos w=20u l=1u ng=1
 xmsdc nsd vbn VSS VSS sg13_hv_nmos w=20u l=1u ng=1
 xms1 pgate start nsr VSS sg13_hv_nmos w=4u l=1u ng=1
-xrsr nsr VSS VSS rhigh w=1u l=150u b=0
+xrsr nsr VSS VSS rhigh w=1u l=120u b=0
 * Kick the start node from the rail ramp, because the pull-up alone takes microseconds.
 xcst VRECT start cap_cmim w=7u l=7u
 

@@ -25,3 +25,8 @@ The upper speed-up capacitor grew from 14 to 15 um square. A fast rail step now 
 With the reference fix, the whole macro at ff_hot and twice the drive gave a rail peak of 2.51 V, a settled rail of 2.49 V and 2.93 V on the devices (exploratory copy of the start-up deck, schematic). A 16 um capacitor gave 2.91 V but left the rail at 2.47 V after 6 us, because the excess charge drains through the divider's megohms, so it was not used.
 
 At the crossing corner with ss transistors, bcs passives and 0 C (``signoff sim benches/crossings.toml overstress --corner slow_cold_fast_passives``, schematic) the devices still see 3.12 V (3.47 V before). The rail there peaks at 2.75 V but also settles at 2.70 V, so the remaining excess comes from the DC threshold at that corner, not from the start-up.
+
+Outcome
+-------
+
+The larger upper capacitor was withdrawn together with the start-up leg of the note on the reference start-up overshoot, because that pair made startup_time 5.99 us at ss_cold with the drawn regulator core. The limiter in circuits/limiter.spice is the one described in the note on the limiter before the bias is up.

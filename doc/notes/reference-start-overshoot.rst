@@ -52,3 +52,8 @@ The following changes were tried in the fast deck and dropped:
 - A release gated by nbn, the resistor node below the vbn diode, never released fully, and VREF settled 15% high.
 - Returning the pull-down into ngate instead of VSS left the reference at VREF = 0.28 V on a 1.5 V rail at ss_cold.
 - Narrow, long release devices (4/2 um and 2/4 um) released later and overshot by 55% to 110% on the fast rail.
+
+Outcome
+-------
+
+The change was not kept. With the rectifier and the regulator core taken from their layouts, ``signoff sim signoff/quarel.toml startup --corner ss_cold`` gives 5.99 us with the vbn release and 2.61 us (overshoot 8.2%) with the original leg released on ngate and vbn in series, so the original start-up leg and the original limiter stand, and device_voltage_overdrive stays open with the figures of the previous CI run. The trade between the two rows in the table above is the first attempt at that row recorded here; the start-up overshoot of VREF remains its cause at tt and ff_hot, and review case C2 adds a second cause at ss_cold.

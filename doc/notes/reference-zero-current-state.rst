@@ -11,7 +11,7 @@ The start-up pull-down was released by a single NMOS whose gate is ngate. In the
 Fix
 ---
 
-A second release device, gated by vbn, is placed in series with the first. vbn is the mirrored core current (mp4) in a diode and resistor to VSS, so it is at 0 V whenever the core carries no current and no leakage path can lift it. The start node is now pulled low only if ngate and vbn are both up. In the zero-current state vbn is low, so the start node stays high and the pull-down kicks pgate. The first device was later moved from ngate to vbn as well, because ngate lags the mirror on a fast rail and the core current overshot (see the note on the reference start-up overshoot). The argument above holds unchanged, because vbn alone is at 0 V in the zero-current state.
+A second release device, gated by vbn, is placed in series with the first. vbn is the mirrored core current (mp4) in a diode and resistor to VSS, so it is at 0 V whenever the core carries no current and no leakage path can lift it. The start node is now pulled low only if ngate and vbn are both up. In the zero-current state vbn is low, so the start node stays high and the pull-down kicks pgate. During a normal start vbn rises before ngate, so the hand-over still follows ngate and the start-up is as fast as before.
 
 The regulation testbench (``signoff sim signoff/quarel.toml regulation --corner ss_cold --at vdd=1.5 --at iload=500e-6``, schematic, with its operating-point hints) converged in the nominal run and in all 30 mismatch samples, with no source-stepping failure and no transient operating point. Sample 18 now gives an output error of +1.66%. Note that the current hints also steer the earlier reference out of the zero-current state in sample 18, so the replay without hints below is the test that shows the fix.
 

@@ -28,39 +28,26 @@ TRIM pins are static inputs tied to VRECT or VSS. Code 0 gives 0.9 times 1.1 V a
 
 ## Results
 
-Every figure below comes from the schematic, in the sign-off run of CI on a clean clone (`signoff run signoff/quarel.toml`, 2026-12-22). Each gives the worst value over tt, ss_cold and ff_hot and the row's points, unless a corner is named.
+The table below is made by `python3 -m quarel.results build/signoff/quarel/spec/values.csv` from the sign-off run of CI on a clean clone (`signoff run signoff/quarel.toml`, 2026-12-23). Each figure is the worst over the row's points at that corner. The rectifier and the regulator core are simulated from their extracted layouts (Magic, capacitance only, the rectifier's fingers joined by `make extract`), and the limiter, reference, trim divider and power good from their schematics with estimated wire loads. A row marked missed is listed in signoff/pending with its reason.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| rectifier_efficiency (2.0 V, 0.5 mA) | at least 50% | 80.76% (84.75% tt, 84.91% ss_cold) | ff_hot | met |
-| rectifier_efficiency_stretch | at least 65% at tt | 84.75% | tt | met |
-| output_accuracy (after trim, 1.5 and 3.0 V, 10 uA and 0.5 mA) | within 8% | -0.36% (range -0.36 to +0.21%) | ss_cold, 1.5 V, 0.5 mA | met |
-| output_accuracy_mismatch (mean and 3 sigma of 30 samples) | within 8% | -5.79% (range -5.79 to +4.70%) | ss_cold, 3.0 V, 0.5 mA | met |
-| untrimmed output error beside it (codes 7 and 8 averaged, nominal die) | within 9%, so that trim can center it | -0.91% tt, +3.21% ss_cold, -4.68% ff_hot | | printed, not a row |
-| line_rejection | at least 34 dB | 57.2 dB | ff_hot, 10 uA | met |
-| phase_margin (lowest over every crossing) | at least 45 deg | 72.6 deg, crossing near 300 kHz | ff_hot, 1.5 V, 10 uA | met |
-| startup_time (1.2 times minimum drive, 10 uA) | at most 5 us | 3.82 us (2.13 tt, 2.08 ff_hot) | ss_cold | met |
-| reference_startup | 0.7 to 1.1 V | 0.856 V | ff_hot, 1.5 V | met |
-| quiescent_current (2.0 V, no carrier) | at most 20 uA | 11.0 uA | tt | met |
-| quiescent_current_stretch | at most 10 uA | 11.0 uA | tt | missed (stretch) |
-| chain_minimum_drive | within 8% | -0.05% | tt | met |
-| minimum_drive (3.757 V of drive) | 1.50 to 1.55 V | 1.520 V | tt | met |
-| chain_regulation (1.2 times minimum drive, 0.5 mA) | within 8% | -0.20% tt, +0.02% ff_hot | ss_cold not measured | open |
-| model_agreement | within 5% | no model yet | | open |
-| trim_table (project) | 0 | 0 (codes tt 8, ss_cold 5, ff_hot 11) | | met |
-| vset_ratio, power_good_asserted, loop_operating_point (project) | | 0.5, 1, -0.36% | | met |
-| load_step_error (project) | within 8% | -2.83% | ss_cold, 1.5 V | met |
-| device_voltage_rectifier (project) | at most 3.0 V | 2.24 V | ss_cold | met |
-| device_voltage_startup (project) | at most 3.0 V | 2.62 V | ss_cold | met |
-| device_voltage_overdrive (project, twice minimum drive) | at most 3.0 V | 3.29 V (3.14 tt, 3.07 ss_cold) | ff_hot | open |
-| carrier_gap_error (project) | within 8% | -3.56% | tt, 1 us gap, 0.5 mA | open, ss_cold not measured |
-| carrier_gap_power_good (project) | 0 | 1 at 0.5 mA | tt and ff_hot | open |
+RESULTS_TABLE
 
-signoff/pending gives the reason for each open row and lists the parts not yet built: the Verilog-A model, the layouts, the planted faults, the crossings run and the datasheet. The drawn-cell configurations (signoff/rectifier.toml and signoff/regulator_core.toml) come with the layouts.
+The untrimmed output error is printed by the regulation bench beside the trimmed one (untrimmed_error_pct, codes 7 and 8 averaged): UNTRIMMED.
+
+The drawn cells have configurations of their own, which CI also runs: signoff/rectifier.toml (DRC, LVS and rectifier_efficiency on the extracted rectifier) and signoff/regulator_core.toml (DRC, LVS and phase_margin on the extracted core). DRAWN_RESULTS
+
+A schematic run of every row beside the extracted one has not been made for the present circuits. The figures of the schematic-only CI run of 2026-12-22 are superseded by the reference and limiter changes since.
+
+| Layout | Size | Picture |
+|---|---|---|
+| rectifier | 227.0 x 126.2 um | doc/layout-rectifier.png |
+| regulator_core | 131.8 x 207.9 um | doc/layout-regulator_core.png |
+
+The crossings of the specification's ranges (slow transistors with fast passives and the reverse, each extreme at the far end of the rail) are run by `make crossings` outside CI and recorded in doc/crossings.rst. The design review, with the review of the two changes to the plan, is doc/design_review.rst, and design failures with their causes and fixes are under doc/notes/.
 
 ## Tools
 
-You need ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Python 3.11 with numpy and pytest, and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of the specification at tt, ss_cold and ff_hot. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in signoff/pending.
+You need ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Magic and KLayout (with its Python module, in `$PYTHON_EXE`), Python 3.11 with numpy and pytest, and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of the specification at tt, ss_cold and ff_hot. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in signoff/pending.
 
 ## Use
 
@@ -70,6 +57,10 @@ You need ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Python 3.11 with num
 | `make test` | installs the Python packages and runs the tests |
 | `make signoff` | runs `signoff run signoff/quarel.toml` |
 | `make trim-table`, `make minimum-drive` | regenerate the committed trim codes and minimum drive |
+| `make layout` | draws the rectifier and the regulator core from their Magic scripts into build/layout/ |
+| `make extract` | extracts the rectifier and joins its fingers into build/extracted/rectifier_joined.spice, which both configurations simulate |
+| `make pictures` | renders the two layouts into doc/layout-*.png |
+| `make crossings` | runs each block's shortest testbench at the crossing corners of benches/crossings.toml |
 | `.ci/run` | the CI job: tests, sign-off of every configuration, then the open items |
 
 To run one testbench at one corner while you work, use `signoff sim signoff/quarel.toml BENCH --corner tt`.
