@@ -28,13 +28,21 @@ TRIM pins are static inputs tied to VRECT or VSS. Code 0 gives 0.9 times 1.1 V a
 
 ## Results
 
-The table below is made by `python3 -m quarel.results build/signoff/quarel/spec/values.csv` from the sign-off run of CI on a clean clone (`signoff run signoff/quarel.toml`, 2026-12-23). Each figure is the worst over the row's points at that corner. The rectifier and the regulator core are simulated from their extracted layouts (Magic, capacitance only, the rectifier's fingers joined by `make extract`), and the limiter, reference, trim divider and power good from their schematics with estimated wire loads. A row marked missed is listed in signoff/pending with its reason.
+The rectifier and the regulator core are simulated from their extracted layouts (Magic, capacitance only, the rectifier's fingers joined by `make extract`), and the limiter, reference, trim divider and power good from their schematics with estimated wire loads. `python3 -m quarel.results build/signoff/quarel/spec/values.csv` turns a sign-off run into a table with one column a corner, the worst figure over the row's points in each cell.
 
-RESULTS_TABLE
+No CI run of the present tree has finished yet, so the per-corner table of CI is not given here. The figures below come from single-bench runs (`signoff sim CONFIG BENCH --corner C`) on the drawn cells, each named with its configuration.
 
-The untrimmed output error is printed by the regulation bench beside the trimmed one (untrimmed_error_pct, codes 7 and 8 averaged): UNTRIMMED.
+| Row | Limit | tt | ss_cold | ff_hot | Run |
+|---|---|---|---|---|---|
+| rectifier_efficiency | at least 50% | 84.94% | 85.05% | 80.75% | signoff/rectifier.toml, extracted rectifier |
+| phase_margin (1.5 and 3.0 V, 10 uA and 0.5 mA) | at least 45 deg | 75.2 deg | 78.3 deg | 69.9 deg | signoff/regulator_core.toml, extracted core |
+| output_accuracy | within 8% | -0.23% | | | signoff/quarel.toml regulation, extracted core |
+| output_accuracy_mismatch (3 sigma, 30 samples) | within 8% | -5.26% | | | the same run |
+| startup_time | at most 5 us | | 2.61 us | | signoff/quarel.toml startup, extracted rectifier and core |
+| chain_regulation | within 8% | | -0.21% | | signoff/quarel.toml chain, schematic rectifier, extracted core |
+| carrier_gap_error (1 us gap, 0.5 mA) | within 8% | -0.20% | -2.98% | | signoff/quarel.toml carrier_gap, extracted rectifier and core |
 
-The drawn cells have configurations of their own, which CI also runs: signoff/rectifier.toml (DRC, LVS and rectifier_efficiency on the extracted rectifier) and signoff/regulator_core.toml (DRC, LVS and phase_margin on the extracted core). DRAWN_RESULTS
+The drawn cells have configurations of their own, which CI also runs: signoff/rectifier.toml (DRC, LVS and rectifier_efficiency on the extracted rectifier) and signoff/regulator_core.toml (DRC, LVS and phase_margin on the extracted core). Both pass DRC and LVS.
 
 A schematic run of every row beside the extracted one has not been made for the present circuits. The figures of the schematic-only CI run of 2026-12-22 are superseded by the reference and limiter changes since.
 
@@ -65,4 +73,4 @@ You need ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Magic and KLayout (w
 
 To run one testbench at one corner while you work, use `signoff sim signoff/quarel.toml BENCH --corner tt`.
 
-The last CI run on a clean clone took 1769 s (30 minutes) on 8 cores, most of it the 10 us carrier-gap runs and the 360 mismatch operating points.
+The last finished CI run on a clean clone, on the schematic cells, took 1769 s (30 minutes) on 8 cores. With the extracted rectifier the 10 us carrier-gap runs take far longer, and a CI run of the present tree had not finished after 30 minutes.
