@@ -93,3 +93,18 @@ def test_simulate_runs_and_fails_on_error(tmp_path):
     bad = "broken\nv1 a 0 2\nr1 a b 1k\n.control\nop\nlet vb = v(nowhere)\necho \"vb = $&vb\"\n.endc\n.end\n"
     with pytest.raises(run.RunError):
         run.simulate(bad, tmp_path, "bad")
+
+
+def test_hints_move_under_the_macro(tmp_path):
+    print("supply hints move under xquarel, while the macro's pins keep their names")
+    text = run.scoped_hints("xquarel")
+    assert ".nodeset v(xquarel.xsupply.xreference.ngate)" in text
+    assert ".nodeset v(xquarel.vref)" in text
+    assert ".nodeset v(vout)" in text
+    assert "v(xsupply." not in text
+    deck = tmp_path / "deck.sp"
+    deck.write_text("title\nv1 a 0 1\n")
+    header = tmp_path / "header.spice"
+    header.write_text("* header\n")
+    with pytest.raises(run.RunError):
+        run.compose(deck, header, "/cells.spice", {}, "xquarel")
