@@ -50,6 +50,8 @@ build/layout/%.gds: layout/$$(notdir $$*).tcl
 extract: layout
 	signoff extract layout/extract.toml rectifier
 	$(PYTHON) -m quarel.extract build/extracted/rectifier.spice build/extracted/rectifier_joined.spice
+	signoff extract layout/extract.toml regulator_core
+	$(PYTHON) -m quarel.extract build/extracted/regulator_core.spice build/extracted/regulator_core_joined.spice
 
 # Draw the layout pictures of the documents
 pictures: layout

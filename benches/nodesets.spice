@@ -13,10 +13,14 @@
 
 * trim code and tap ratio
 * VOUT over VFB is linear in the tap index within 0.2 mV.
+* A bench that has solved the output at 2.0 V gives it as hint_out, which also holds when the divider does not take
+* the tap that the trim code names.
 .param hint_code={trim0 + 2*trim1 + 4*trim2 + 8*trim3}
 .param hint_vref={0.895 + 0.57*hint_shift}
 .func hint_gain(k) {2.193 + 0.0334*k}
-.func hint_tap(k) {0.5*hint_vref*hint_gain(hint_code)/hint_gain(k)}
+.param hint_out=0
+.param hint_vout={hint_out > 0 ? hint_out : 0.5*hint_vref*hint_gain(hint_code)}
+.func hint_tap(k) {hint_vout/hint_gain(k)}
 
 * reference core and cascode bias
 .nodeset v(xsupply.xreference.ngate)={0.645 + hint_shift}
@@ -106,12 +110,9 @@
 .nodeset v(xsupply.xregulator.xcore.sdis)=0
 
 * output, feedback divider and tap tree
-.nodeset v(vout)={0.5*hint_vref*hint_gain(hint_code)}
+* The inverted trim bits are left to Newton. A hint on the wrong side of an inverter stops it, as two swapped bits do.
+.nodeset v(vout)={hint_vout}
 .nodeset v(vfb)={0.5*hint_vref}
-.nodeset v(xsupply.xregulator.xdivider.trimb0)={vdd*(1 - trim0)}
-.nodeset v(xsupply.xregulator.xdivider.trimb1)={vdd*(1 - trim1)}
-.nodeset v(xsupply.xregulator.xdivider.trimb2)={vdd*(1 - trim2)}
-.nodeset v(xsupply.xregulator.xdivider.trimb3)={vdd*(1 - trim3)}
 .nodeset v(xsupply.xregulator.xdivider.tap0)={hint_tap(0)}
 .nodeset v(xsupply.xregulator.xdivider.tap1)={hint_tap(1)}
 .nodeset v(xsupply.xregulator.xdivider.tap2)={hint_tap(2)}
@@ -150,4 +151,4 @@
 .nodeset v(xsupply.xpower_good.nhyst)={0.074 - 0.22*hint_shift}
 .nodeset v(xsupply.xpower_good.ngood)={vdd - 0.017 + 0.05*hint_shift}
 .nodeset v(xsupply.xpower_good.nbar)=0
-.nodeset v(pg)={0.5*hint_vref*hint_gain(hint_code)}
+.nodeset v(pg)={hint_vout}

@@ -20,14 +20,16 @@ xties vrect 0 t0 t1 t2 t3 trim_ties bit0={trim0} bit1={trim1} bit2={trim2} bit3=
 option reltol=1e-5 gmin=1e-15
 set target = "$&rail"
 
-* find the core gate at 2.0 V
+* find the core gate and the output at 2.0 V
 * The mismatch draw holds across reset, so the gate found here is the one to hint at the target rail.
 alterparam vdd = 2.0
 reset
 op
 let found = v(xsupply.xreference.ngate)
+let settled = v(vout)
 echo "core gate at 2.0 V: $&found V"
 alterparam hint_ngate = $&found
+alterparam hint_out = $&settled
 alterparam vdd = $target
 reset
 
@@ -49,21 +51,10 @@ echo "pass_gate_v = $&gate"
 echo "ready_v = $&ready"
 
 * untrimmed output, codes 7 and 8 averaged
-alterparam trim0 = 1
-alterparam trim1 = 1
-alterparam trim2 = 1
-alterparam trim3 = 0
-reset
-op
-let vout7 = v(vout)
-set vout7 = "$&vout7"
-alterparam trim0 = 0
-alterparam trim1 = 0
-alterparam trim2 = 0
-alterparam trim3 = 1
-reset
-op
-let untrimmed = 100 * (($vout7 + v(vout)) / 2 / 1.1 - 1)
+* The loop holds the selected tap at VFB, so code k would give VOUT times VFB over tap k of this divider.
+let vout7 = vo * v(vfb) / v(xsupply.xregulator.xdivider.tap7)
+let vout8 = vo * v(vfb) / v(xsupply.xregulator.xdivider.tap8)
+let untrimmed = 100 * ((vout7 + vout8) / 2 / 1.1 - 1)
 echo "untrimmed_error_pct = $&untrimmed"
 .endc
 .end

@@ -2,7 +2,10 @@
 
 Magic extracts every finger of a MOS as a device of its own. Fingers that share all four nets and the length are
 joined into one device of their summed width, with ng fingers and summed junction areas and perimeters, as the
-schematic draws them. Wiring capacitance and every other element are kept as extracted.
+schematic draws them. The straight rhigh segments of one resistor, joined end to end through nets that nothing
+else uses, become one resistor of their summed length, as the schematic draws it. The wiring capacitance of such an
+inner net is split equally between the two ends of its resistor, so the total is kept. Every other element is kept
+as extracted.
 """
 
 import argparse
@@ -29,13 +32,10 @@ def value(text):
     return number * SUFFIX[match.group(2).lower()] if match.group(2) else number
 
 
-def parse_mos(line):
-    """Nets, model and parameters of one extracted MOS line, or None for another element."""
-    words = line.split()
-    if len(words) < 6 or not words[0].upper().startswith("X") or words[5] not in MOS_MODELS:
-        return None
+def parameters(words, line):
+    """Named parameters of an element line, of which w and l must be given."""
     params = {}
-    for word in words[6:]:
+    for word in words:
         key, sep, text = word.partition("=")
         if not sep:
             raise ExtractError(f"parameter {word!r} has no value in: {line}")
@@ -43,6 +43,15 @@ def parse_mos(line):
     missing = [key for key in ("w", "l") if key not in params]
     if missing:
         raise ExtractError(f"{' and '.join(missing)} missing in: {line}")
+    return params
+
+
+def parse_mos(line):
+    """Nets, model and parameters of one extracted MOS line, or None for another element."""
+    words = line.split()
+    if len(words) < 6 or not words[0].upper().startswith("X") or words[5] not in MOS_MODELS:
+        return None
+    params = parameters(words[6:], line)
     return {"name": words[0], "nets": words[1:5], "model": words[5], "params": params}
 
 
@@ -84,6 +93,114 @@ def join(netlist):
     return "\n".join(lines) + "\n", devices, len(groups)
 
 
+def parse_resistor(line):
+    """Nets, width, length and bulk of one extracted rhigh line, or None for another element."""
+    words = line.split()
+    if len(words) < 5 or not words[0].upper().startswith("X") or words[4] != "rhigh":
+        return None
+    params = parameters(words[5:], line)
+    return {"name": words[0], "ends": words[1:3], "bulk": words[3], "w": value(params["w"]), "l": value(params["l"])}
+
+
+def element_nets(line):
+    """Nets that one element line touches, with the kind of element."""
+    words = line.split()
+    if not words or words[0].startswith(("*", ".", "+")):
+        return None, []
+    head = words[0][0].upper()
+    if head == "C":
+        return "C", words[1:3]
+    if head == "R" and words[0].lower().startswith("rfloat"):
+        return "float", words[1:2]
+    if head == "X":
+        nets = [word for word in words[1:] if "=" not in word][:-1]
+        return "X", nets
+    return head, words[1:3]
+
+
+def join_series(netlist):
+    """Join rhigh segments in series; return the new text and the resistor counts before and after."""
+    lines = netlist.splitlines()
+    ports = set()
+    for line in lines:
+        if line.lower().startswith(".subckt"):
+            ports.update(line.split()[2:])
+    resistors = {}
+    touches = {}
+    for number, line in enumerate(lines):
+        resistor = parse_resistor(line)
+        if resistor:
+            resistors[number] = resistor
+        kind, nets = element_nets(line)
+        for net in nets:
+            touches.setdefault(net, []).append((kind, number))
+
+    # inner nets: two segments of the same width and bulk, and only wiring capacitance besides
+    inner = set()
+    for net, uses in touches.items():
+        ends = [number for kind, number in uses if number in resistors]
+        others = [kind for kind, number in uses if number not in resistors]
+        if net in ports or len(ends) != 2 or any(kind not in ("C", "float") for kind in others):
+            continue
+        first, second = (resistors[number] for number in ends)
+        if (first["w"], first["bulk"]) == (second["w"], second["bulk"]) and ends[0] != ends[1]:
+            inner.add(net)
+
+    # walk each chain from an outer end
+    chains = []
+    seen = set()
+    for number, resistor in resistors.items():
+        if number in seen or all(net in inner for net in resistor["ends"]):
+            continue
+        start = resistor["ends"][0] if resistor["ends"][0] not in inner else resistor["ends"][1]
+        chain, net, current = [], start, number
+        while True:
+            seen.add(current)
+            chain.append(current)
+            ends = resistors[current]["ends"]
+            net = ends[1] if ends[0] == net else ends[0]
+            if net not in inner:
+                break
+            current = next(other for kind, other in touches[net] if other in resistors and other != current)
+        chains.append((start, net, chain))
+    if len(seen) != len(resistors):
+        raise ExtractError("an rhigh loop has no outer end")
+
+    # one resistor per chain; inner-net capacitance split between its ends
+    outer = {}
+    replaced = {}
+    for start, end, chain in chains:
+        first = resistors[chain[0]]
+        length = sum(resistors[number]["l"] for number in chain)
+        replaced[chain[0]] = f"{first['name']} {start} {end} {first['bulk']} rhigh l={length * 1e6:.6g}u w={first['w'] * 1e6:.6g}u"
+        for number in chain[1:]:
+            replaced[number] = None
+        for number in chain:
+            for net in resistors[number]["ends"]:
+                if net in inner:
+                    outer[net] = (start, end)
+    out = []
+    for number, line in enumerate(lines):
+        if number in replaced:
+            if replaced[number]:
+                out.append(replaced[number])
+            continue
+        kind, nets = element_nets(line)
+        if kind == "float" and nets[0] in outer:
+            continue
+        if kind == "C" and (nets[0] in outer or nets[1] in outer):
+            words = line.split()
+            capacitance = value(words[3])
+            for side in (0, 1):
+                a = outer[nets[0]][side] if nets[0] in outer else nets[0]
+                b = outer[nets[1]][side] if nets[1] in outer else nets[1]
+                if a != b:
+                    out.append(f"{words[0]}_{side} {a} {b} {capacitance / 2:.6g}")
+            continue
+        out.append(line)
+    return "\n".join(out) + "\n", len(resistors), len(chains)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source", help="netlist written by signoff extract")
@@ -96,8 +213,10 @@ def main(argv=None):
         joined, before, after = join(text)
         if before == 0:
             raise ExtractError(f"{args.source} holds no MOS")
+        joined, segments, resistors = join_series(joined)
         Path(args.target).write_text(joined)
-        print(f"extract: {args.source}: {before} MOS fingers joined into {after} devices -> {args.target}")
+        print(f"extract: {args.source}: {before} MOS fingers joined into {after} devices, "
+              f"{segments} rhigh segments into {resistors} resistors -> {args.target}")
     except (ExtractError, OSError) as error:
         print(f"quarel.extract: {error}", file=sys.stderr)
         return 1

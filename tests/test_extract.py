@@ -46,3 +46,36 @@ def test_netlist_without_mos_fails(tmp_path):
     source = tmp_path / "empty.spice"
     source.write_text(".subckt empty A\nR1 A 0 1k\n.ends empty\n")
     assert extract.main([str(source), str(tmp_path / "out.spice")]) == 1
+
+
+def test_series_segments_join():
+    print("three segments through inner nets become one resistor of their summed length")
+    text, before, after = extract.join_series((CASES / "segments.spice").read_text())
+    assert (before, after) == (4, 2)
+    resistors = [words for words in devices(text) if words[4] == "rhigh"]
+    assert [words[0] for words in resistors] == ["X1", "X4"]
+    assert resistors[0][1:4] == ["G", "VSS", "VSS"]
+    assert resistors[0][5] == "l=127.5u"
+    assert "net_1" not in text and "net_2" not in text
+
+
+def test_inner_capacitance_kept():
+    print("the wiring capacitance of the inner nets is split between the resistor's ends")
+    text, _, _ = extract.join_series((CASES / "segments.spice").read_text())
+    total = {}
+    for line in text.splitlines():
+        if line.startswith("C"):
+            words = line.split()
+            pair = tuple(sorted(words[1:3]))
+            total[pair] = total.get(pair, 0) + float(words[3])
+    assert total[("G", "VSS")] == pytest.approx(1e-15)
+    assert total[("A", "G")] == pytest.approx(4.5e-15)
+    assert total[("A", "VSS")] == pytest.approx(0.5e-15)
+    assert ("VSS", "VSS") not in total
+
+
+def test_resistor_loop_fails():
+    print("segments that close a loop have no outer end")
+    loop = ".subckt ring A\nX1 n1 n2 A rhigh l=1u w=0.5u\nX2 n2 n1 A rhigh l=1u w=0.5u\n.ends ring\n"
+    with pytest.raises(extract.ExtractError):
+        extract.join_series(loop)
