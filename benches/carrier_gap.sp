@@ -4,7 +4,9 @@ QUAREL carrier gap
 .include circuits/regulator.spice
 .include benches/link.spice
 .include benches/trim_ties.spice
-.param vrect_start=2.0 tgap_start=3u
+.param tgap_start=1.5u
+* The rail starts near where it settles at 1.2 times the minimum drive, so 1.5 us of carrier settles the macro.
+.param vrect_start={iload > 100u ? 1.95 : 2.45}
 
 * link, macro, off-macro parts
 xlink rfp rfn link drive={1.2 * drive_min} ton=0 trise=20n toff={tgap_start} tgap={gap}
@@ -21,21 +23,38 @@ xties vrect 0 t0 t1 t2 t3 trim_ties bit0={trim0} bit1={trim1} bit2={trim2} bit3=
 .include benches/macro_nodesets.spice
 vgap_probe gap_probe 0 {gap}
 rgap_probe gap_probe 0 1meg
-.tran 0.1n {tgap_start + gap + 5u} 0 0.1n
+.csparam rail_start = {vrect_start}
+* The step bound lets the steps grow while the carrier is off, and truncation error sets them while it runs.
+.tran 0.1n {tgap_start + gap + 5u} 0 0.5n
 
 .control
 option method=gear reltol=1e-4
+
+* hint the supply core at the starting rail
+set target = "$&rail_start"
+alterparam vdd = $target
+reset
 save v(vrect) v(vout) v(pg) v(gap_probe)
 run
 let gap = v(gap_probe)[0]
-let tend = 3u + gap + 5u - 1n
+let tgap = 1.5u
+let tend = tgap + gap + 5u - 1n
+
+* settling before the gap
+let tsettled = tgap - 0.5u
+meas tran vout_settled find v(vout) at=$&tsettled
+meas tran vout_gap find v(vout) at=$&tgap
+meas tran vrect_gap find v(vrect) at=$&tgap
+let settle_drift = 1000 * (vout_gap - vout_settled)
+echo "settle_drift_mv = $&settle_drift"
+echo "vrect_gap_v = $&vrect_gap"
 
 * figures after the carrier returns
-let treturn = 3u + gap + 20n
+let treturn = tgap + gap + 20n
 meas tran vout_peak max v(vout) from=$&treturn to=$&tend
 let tlate = tend - 0.5u
 meas tran vout_late avg v(vout) from=$&tlate to=$&tend
-meas tran vrect_low min v(vrect) from=3u to=$&treturn
+meas tran vrect_low min v(vrect) from=$&tgap to=$&treturn
 let gap_overshoot = 100 * (vout_peak / 1.1 - 1)
 let gap_error = 100 * (vout_late / 1.1 - 1)
 

@@ -5,7 +5,9 @@ joined into one device of their summed width, with ng fingers and summed junctio
 schematic draws them. The straight rhigh segments of one resistor, joined end to end through nets that nothing
 else uses, become one resistor of their summed length, as the schematic draws it. The wiring capacitance of such an
 inner net is split equally between the two ends of its resistor, so the total is kept. Every other element is kept
-as extracted.
+as extracted. Coupling capacitors under 0.1 fF are moved to ground at both of their nets, which keeps each net's
+total capacitance, and the capacitors between each pair of nets are summed into one. Hundreds of attofarad couplings
+had doubled the time of a whole-chain transient.
 """
 
 import argparse
@@ -201,6 +203,38 @@ def join_series(netlist):
     return "\n".join(out) + "\n", len(resistors), len(chains)
 
 
+def lump_capacitors(netlist, ground="VSS", threshold=0.1e-15):
+    """Ground small coupling capacitors and sum parallel ones; return the text and the counts before and after."""
+    totals = {}
+    out = []
+    first = None
+    before = 0
+    for line in netlist.splitlines():
+        kind, nets = element_nets(line)
+        if kind != "C":
+            out.append(line)
+            continue
+        before += 1
+        if first is None:
+            first = len(out)
+        capacitance = value(line.split()[3])
+        a, b = nets
+        if a == b:
+            continue
+        if ground not in (a, b) and capacitance < threshold:
+            pairs = [(a, ground), (b, ground)]
+        else:
+            pairs = [(a, b)]
+        for pair in pairs:
+            key = tuple(sorted(pair))
+            totals[key] = totals.get(key, 0.0) + capacitance
+    lumped = [f"Cw{number} {a} {b} {capacitance:.6g}" for number, ((a, b), capacitance) in enumerate(totals.items())]
+    if first is None:
+        return netlist, 0, 0
+    out[first:first] = lumped
+    return "\n".join(out) + "\n", before, len(lumped)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("source", help="netlist written by signoff extract")
@@ -214,9 +248,11 @@ def main(argv=None):
         if before == 0:
             raise ExtractError(f"{args.source} holds no MOS")
         joined, segments, resistors = join_series(joined)
+        joined, extracted, lumped = lump_capacitors(joined)
         Path(args.target).write_text(joined)
         print(f"extract: {args.source}: {before} MOS fingers joined into {after} devices, "
-              f"{segments} rhigh segments into {resistors} resistors -> {args.target}")
+              f"{segments} rhigh segments into {resistors} resistors, "
+              f"{extracted} capacitors into {lumped} -> {args.target}")
     except (ExtractError, OSError) as error:
         print(f"quarel.extract: {error}", file=sys.stderr)
         return 1

@@ -79,3 +79,18 @@ def test_resistor_loop_fails():
     loop = ".subckt ring A\nX1 n1 n2 A rhigh l=1u w=0.5u\nX2 n2 n1 A rhigh l=1u w=0.5u\n.ends ring\n"
     with pytest.raises(extract.ExtractError):
         extract.join_series(loop)
+
+
+def test_small_couplings_grounded():
+    print("a coupling under 0.1 fF goes to ground at both nets, and parallel capacitors are summed")
+    netlist = ".subckt cell A B VSS\nC1 A B 5e-17\nC2 A VSS 1e-15\nC3 B A 2e-15\nC4 A B 1e-16\n.ends cell\n"
+    text, before, after = extract.lump_capacitors(netlist)
+    assert (before, after) == (4, 3)
+    total = {}
+    for line in text.splitlines():
+        if line.startswith("C"):
+            words = line.split()
+            total[tuple(sorted(words[1:3]))] = float(words[3])
+    assert total[("A", "VSS")] == pytest.approx(1.05e-15)
+    assert total[("B", "VSS")] == pytest.approx(0.05e-15)
+    assert total[("A", "B")] == pytest.approx(2.1e-15)
