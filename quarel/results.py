@@ -69,14 +69,24 @@ def limit_text(row):
     return " and ".join(parts) + (f" {row['unit']}" if row.get("unit") else "")
 
 
-def markdown(table, rows):
-    """One line a row, in the order of the configuration."""
-    lines = ["| Row | Limit | " + " | ".join(CORNERS) + " |", "|---|---|" + "---|" * len(CORNERS)]
+def cell(value, row):
+    """One figure as the table prints it."""
+    return "" if value is None else f"{value:.4g}" + ("" if margin(value, row) >= 0 else " (missed)")
+
+
+def markdown(table, rows, schematic=None):
+    """One line a row, in the order of the configuration; schematic figures in columns of their own when given."""
+    if schematic is None:
+        heads = list(CORNERS)
+    else:
+        heads = [f"{corner} {kind}" for corner in CORNERS for kind in ("extracted", "schematic")]
+    lines = ["| Row | Limit | " + " | ".join(heads) + " |", "|---|---|" + "---|" * len(heads)]
     for name, row in rows.items():
         cells = []
         for corner in CORNERS:
-            value = table.get((name, corner))
-            cells.append("" if value is None else f"{value:.4g}" + ("" if margin(value, row) >= 0 else " (missed)"))
+            cells.append(cell(table.get((name, corner)), row))
+            if schematic is not None:
+                cells.append(cell(schematic.get((name, corner)), row))
         if not any(cells):
             continue
         label = name + (" (stretch)" if row.get("stretch") else "")
@@ -88,15 +98,19 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
     parser.add_argument("--config", default="signoff/quarel.toml")
+    parser.add_argument("--schematic", help="spec/values.csv of a run on the schematic cells")
     args = parser.parse_args(argv)
     try:
-        with open(args.values, newline="") as handle:
-            records = list(csv.DictReader(handle))
-        if not records:
-            raise ResultsError(f"{args.values} holds no value")
         rows = specs(args.config)
-        print(f"results: {len(records)} values of {len(rows)} rows", file=sys.stderr)
-        print(markdown(worst(records, rows), rows))
+        tables = []
+        for path in [args.values] + ([args.schematic] if args.schematic else []):
+            with open(path, newline="") as handle:
+                records = list(csv.DictReader(handle))
+            if not records:
+                raise ResultsError(f"{path} holds no value")
+            print(f"results: {path}: {len(records)} values of {len(rows)} rows", file=sys.stderr)
+            tables.append(worst(records, rows))
+        print(markdown(tables[0], rows, tables[1] if len(tables) > 1 else None))
     except (ResultsError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"quarel.results: {error}", file=sys.stderr)
         return 1

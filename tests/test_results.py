@@ -43,3 +43,12 @@ def test_garbled_value_fails():
         results.worst([{"row": "output_accuracy", "where": "tt", "value": "nan%"}], results.specs("signoff/quarel.toml"))
     with pytest.raises(results.ResultsError):
         results.worst([{"row": "output_accuracy", "where": "tt", "value": "nan"}], results.specs("signoff/quarel.toml"))
+
+
+def test_schematic_columns():
+    print("a schematic run gives a column of its own beside each corner")
+    rows = results.specs("signoff/quarel.toml")
+    table = results.worst(load("values.csv"), rows)
+    text = results.markdown(table, rows, table)
+    assert "| Row | Limit | tt extracted | tt schematic |" in text
+    assert "| output_accuracy | ≥ -8 and ≤ 8 % | -0.23 | -0.23 | -0.36 | -0.36 | 9.1 (missed) | 9.1 (missed) |" in text
