@@ -332,3 +332,37 @@ The reviewer checked each suspected case with exploratory runs outside sign-off 
 
 The reviewer found sound: no shunt current at 2.0 V (0.18 pA at ss_cold, 1.4 nA at ff_hot, lowest threshold over 30 samples 2.43 V), no ringing of the limiter loop with the 200 pF reservoir, the kick hold at minimum drive (start-up within 8% with PG at 2.69 us at ff_hot), the discharge idle on the nominal die (1.3 pA), and the loop margin with the discharge partly on (83 to 85 degrees, one crossing).
 
+
+Crossings
+---------
+
+The specification's corners pair slow transistors with slow passives and fast with fast. `make crossings` runs each block's shortest testbench once at four corners that cross them, and doc/crossings.rst records every result with its command (schematic cells, circuits as they stood before the limiter and power-good changes of the present version). The cases that put a row at risk are these.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 40 14 24
+
+   * - Crossing
+     - Case
+     - Severity
+     - Where it stands
+   * - ss, bcs passives, 0 C
+     - The limiter threshold follows VREF, which moves with the rppd corner while the limiter's tap is rhigh, so the rail settles at 2.70 V, and at twice the minimum drive the start-up overshoot of VREF let the devices reach 3.47 V.
+     - serious
+     - signoff/pending (crossing_limiter_threshold), with the overdrive row
+   * - ff, wcs passives, 70 C
+     - The threshold falls to 2.40 V. No row fails.
+     - minor
+     - doc/crossings.rst
+   * - both crossed-passive corners
+     - VOUT follows VREF's resistor corner to +3.5% and -4.6% at the trim codes of ss_cold and ff_hot, which leaves little room for the 3 sigma mismatch spread.
+     - moderate
+     - signoff/pending (crossing_output_offset)
+   * - ss, bcs passives, 0 C, 1.5 V
+     - The regulation operating points failed source stepping, because the supply's hints are fitted at the three specification corners.
+     - moderate
+     - signoff/pending (crossing_output_offset)
+   * - ss at either passive corner, minimum drive
+     - The rail settles at 1.38 to 1.42 V, below the 1.5 V of the specified range, while the output still regulates with power good asserted. minimum_drive is stated at tt only.
+     - minor
+     - doc/crossings.rst
