@@ -13,13 +13,10 @@
 
 * trim code and tap ratio
 * VOUT over VFB is linear in the tap index within 0.2 mV.
-* A bench that has solved the output at 2.0 V gives it as hint_out, which also holds when the divider does not take
-* the tap that the trim code names.
 .param hint_code={trim0 + 2*trim1 + 4*trim2 + 8*trim3}
 .param hint_vref={0.895 + 0.57*hint_shift}
 .func hint_gain(k) {2.193 + 0.0334*k}
-.param hint_out=0
-.param hint_vout={hint_out > 0 ? hint_out : 0.5*hint_vref*hint_gain(hint_code)}
+.param hint_vout={0.5*hint_vref*hint_gain(hint_code)}
 .func hint_tap(k) {hint_vout/hint_gain(k)}
 
 * reference core and cascode bias

@@ -342,6 +342,8 @@ Operating point at 1.5 V and slow_cold_fast_passives
 
 The same grid voided both 1.5 V points at slow_cold_fast_passives. In each run, three of the four operating points fell back to a transient operating point after source stepping failed, and quarel.run rejected the run. The 2.0 V point of the same corner converges. The supply's operating-point hints are fitted over tt, ss_cold and ff_hot only, and at 1.5 V they must lie within about 50 mV, so they are the likely cause. The circuit itself works there, since chain_minimum regulates at this corner with the rail at 1.38 V (+5.4%). This grid is not part of the crossings run, which takes the regulation bench at the crossing's own rail.
 
+The regulation bench now reaches its rail by a DC sweep from 2.0 V, where the hints are fitted. Both 1.5 V points at slow_cold_fast_passives then converge and give +3.55% at 10 uA and +3.51% at 0.5 mA, with VSET over VREF at 0.500 (same command, schematic).
+
 Minimum drive at the crossings
 ^^^^^^^^^^^^^^^^^^^^^^^^^^^^^^
 

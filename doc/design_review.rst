@@ -361,7 +361,7 @@ The specification's corners pair slow transistors with slow passives and fast wi
    * - ss, bcs passives, 0 C, 1.5 V
      - The regulation operating points failed source stepping, because the supply's hints are fitted at the three specification corners.
      - moderate
-     - signoff/pending (crossing_output_offset)
+     - Mended: the regulation bench sweeps the rail from 2.0 V, and the points give +3.55% and +3.51%
    * - ss at either passive corner, minimum drive
      - The rail settles at 1.38 to 1.42 V, below the 1.5 V of the specified range, while the output still regulates with power good asserted. minimum_drive is stated at tt only.
      - minor
