@@ -58,17 +58,19 @@ xcready ready VSS cap_cmim w=7u l=7u
 xmpu gate ready VRECT VRECT sg13_hv_pmos w=1u l=1u ng=1
 
 * overshoot window detector
-* Each side sinks 11/16 of the two-unit tail through eleven fingers against an eight-finger diode, so a side trips only beyond about 30 mV of FB error.
+* Each side sinks 11/16 of the two-unit tail through eleven fingers against an eight-finger diode, so a side trips about 40 mV above VSET at tt.
+* The 11/16 ratio multiplies a sink's current error about threefold at the trip point, so each finger keeps 8 um2. This halves the spread of the trip.
 xmbd sref PBIAS VRECT VRECT sg13_hv_pmos w=1u l=8u ng=1
-xmsr sref sref VSS VSS sg13_hv_nmos w=8u l=2u ng=8
+xmsr sref sref VSS VSS sg13_hv_nmos w=16u l=4u ng=8
 xms1 slow FB stail stail sg13_hv_pmos w=16u l=1u ng=4
 xms2 shigh VSET stail stail sg13_hv_pmos w=16u l=1u ng=4
-xmsk1 slow sref VSS VSS sg13_hv_nmos w=11u l=2u ng=11
-xmsk2 shigh sref VSS VSS sg13_hv_nmos w=11u l=2u ng=11
+xmsk1 slow sref VSS VSS sg13_hv_nmos w=22u l=4u ng=11
+xmsk2 shigh sref VSS VSS sg13_hv_nmos w=22u l=4u ng=11
 
 * output discharge above the window
-* After a load release the pass device is off and only the load drains the 100 pF, so a source mirrored from the common-gate bias draws a few tens of uA from VOUT while FB stays above the window. Gate drivers on the same detector were tried and set up a limit cycle with the 500 uA load, so the window acts on VOUT alone.
-xmdis VOUT shigh sdis VSS sg13_hv_nmos w=20u l=0.5u ng=4
-xmdisc sdis vcg VSS VSS sg13_hv_nmos w=10u l=1u ng=2
+* After a load release the pass device is off and only the load drains the 100 pF, so a source mirrored from the common-gate bias draws about 50 uA from VOUT while FB stays above the window. Gate drivers on the same detector were tried and set up a limit cycle with the 500 uA load, so the window acts on VOUT alone.
+* The window charges SHIGH with a fraction of a uA, so the switch is kept small and SHIGH is routed short.
+xmdis VOUT shigh sdis VSS sg13_hv_nmos w=10u l=0.5u ng=2
+xmdisc sdis vcg VSS VSS sg13_hv_nmos w=15u l=1u ng=3
 
 .ends regulator_core

@@ -227,44 +227,46 @@ lassign [row 1 $y [list \
     [list cap 7 ready VSS]]] rowwidth(1) top
 set y [channel 1 $top]
 
-# Interleave the window sinks and their reference diode
-set dummy [nmos 1 2 1 VSS VSS VSS VSS]
-set sr [nmos 1 2 1 sref sref VSS VSS]
-set k1 [nmos 1 2 1 slow sref VSS VSS]
-set k2 [nmos 1 2 1 shigh sref VSS VSS]
-lassign [row 2 [expr {$y + 1.0}] [list $dummy $k1 $k2 $sr $k1 $k2 $sr $k1 $k2 $sr $k1 $k2 $sr $k1 $k2 $k1 $dummy]] rowwidth(2) top
-set y [channel 2 $top]
-lassign [row 3 [expr {$y + 1.0}] [list $dummy $k2 $k1 $sr $k2 $k1 $sr $k2 $k1 $sr $k2 $k1 $sr $k2 $k1 $k2 $dummy]] rowwidth(3) top
-set y [channel 3 $top]
-
 # Interdigitate the amplifier mirrors
 set dummy [nmos 2 4 1 VSS VSS VSS VSS]
 set na [nmos 2 4 1 da da VSS VSS]
 set nb [nmos 2 4 1 db db VSS VSS]
 set na2 [nmos 2 4 1 dpc da VSS VSS]
 set nb2 [nmos 2 4 1 cgs db VSS VSS]
-lassign [row 4 [expr {$y + 1.0}] [list $dummy $na2 $nb2 $na $nb $nb2 $na2 $dummy]] rowwidth(4) top
-set y [channel 4 $top]
+lassign [row 2 [expr {$y + 1.0}] [list $dummy $na2 $nb2 $na $nb $nb2 $na2 $dummy]] rowwidth(2) top
+set y [channel 2 $top]
 
-# Place the cascode, common gate, clamp and discharge
-lassign [row 5 [expr {$y + 1.0}] [list \
+# Place the cascode, common gate and clamp
+lassign [row 3 [expr {$y + 1.0}] [list \
     [nmos 8 1 2 dp vcg dpc VSS] \
     [nmos 8 1 2 gate vcg cgs VSS] \
     [nmos 1 8 1 vcg vcg VSS VSS] \
-    [nmos 5 1 2 cgs cgs VSS VSS] \
-    [nmos 5 1 2 sdis vcg VSS VSS] \
-    [nmos 5 0.5 4 VOUT shigh sdis VSS]]] rowwidth(5) top
-set y [channel 5 $top]
+    [nmos 5 1 2 cgs cgs VSS VSS]]] rowwidth(3) top
+set y [channel 3 $top]
 
 # Draw the input pair common-centroid over two rows in one tail well
 set dummy [pmos 4 2 1 tail tail tail tail]
 set ia [pmos 4 2 1 da VSET sa tail]
 set ib [pmos 4 2 1 db FB sb tail]
 set well [expr {$y + 1.5}]
-lassign [row 6 [expr {$y + 2.0}] [list $dummy $ia $ib $ib $ia $dummy]] rowwidth(6) top
+lassign [row 4 [expr {$y + 2.0}] [list $dummy $ia $ib $ib $ia $dummy]] rowwidth(4) top
+set y [channel 4 $top]
+lassign [row 5 [expr {$y + 1.0}] [list $dummy $ib $ia $ia $ib $dummy]] rowwidth(5) top
+rect nwell 0.4 $well [expr {$rowwidth(5) - 0.4}] [expr {$top + 0.7}]
+set y [channel 5 $top]
+
+# Interleave the window sinks and their reference diode
+# The sinks sit just below the window pair and the discharge ends the upper row, so that SHIGH stays short.
+set dummy [nmos 2 4 1 VSS VSS VSS VSS]
+set sr [nmos 2 4 1 sref sref VSS VSS]
+set k1 [nmos 2 4 1 slow sref VSS VSS]
+set k2 [nmos 2 4 1 shigh sref VSS VSS]
+lassign [row 6 [expr {$y + 2.0}] [list $dummy $k1 $k2 $sr $k1 $k2 $sr $k1 $k2 $sr $k1 $k2 $sr $k1 $k2 $k1 $dummy]] rowwidth(6) top
 set y [channel 6 $top]
-lassign [row 7 [expr {$y + 1.0}] [list $dummy $ib $ia $ia $ib $dummy]] rowwidth(7) top
-rect nwell 0.4 $well [expr {$rowwidth(7) - 0.4}] [expr {$top + 0.7}]
+lassign [row 7 [expr {$y + 1.0}] [list $dummy $k2 $k1 $sr $k2 $k1 $sr $k2 $k1 $sr $k2 $k1 $sr $k2 $k1 $k2 $dummy \
+    [list gap 1.0] \
+    [nmos 5 0.5 2 VOUT shigh sdis VSS] \
+    [nmos 5 1 3 sdis vcg VSS VSS]]] rowwidth(7) top
 set y [channel 7 $top]
 
 # Draw the window pair in an stail well
@@ -315,6 +317,24 @@ foreach net $nets {
     if {[llength $found] == 1 && $net ni {VRECT VSS VSET FB VOUT PBIAS}} {
         lassign [lindex $tracks $found] n ty tx tw tend
         rect metal4 $tx [expr {$ty - $tw / 2.0}] $tend [expr {$ty + $tw / 2.0}]
+        continue
+    }
+
+    # Join the window outputs at the left edge
+    # Their tracks would otherwise run across the cell to the trunks, and SHIGH must stay small for the discharge to start early.
+    if {$net in {shigh slow}} {
+        set left [expr {-1.0 - 1.3 * [lsearch {shigh slow} $net]}]
+        set ylow 1e9
+        set yhigh -1e9
+        foreach t $tracks {
+            lassign $t n ty tx tw tend
+            if {$n ne $net} continue
+            rect metal4 [expr {$left - 0.15}] [expr {$ty - $tw / 2.0}] $tend [expr {$ty + $tw / 2.0}]
+            via via3 $left $ty
+            set ylow [expr {min($ylow, $ty - $tw / 2.0)}]
+            set yhigh [expr {max($yhigh, $ty + $tw / 2.0)}]
+        }
+        rect metal3 [expr {$left - 0.15}] $ylow [expr {$left + 0.15}] $yhigh
         continue
     }
 
