@@ -8,7 +8,7 @@ QUAREL is a wirelessly powered supply macro for a medical implant in IHP SG13G2.
                                 |-> limiter (shunts VRECT above about 2.55 V)
                                 |-> reference (VREF, VSET, VTRIP, PBIAS)
                                 |-> regulator (error amplifier, pass device, trimmed divider) --> VOUT (100 pF off-macro)
-                                |-> power_good (VFB against VTRIP) --> PG
+                                |-> power_good (VFB against VTRIP, VRECT against 1.3 VOUT) --> PG
 ```
 
 ## Cells
