@@ -5,7 +5,7 @@ QUAREL is a wirelessly powered supply macro for a medical implant in IHP SG13G2.
 ```
  coil 12 nH || 211 pF
    RFP, RFN --> rectifier --> VRECT (200 pF off-macro)
-                                |-> limiter (shunts VRECT above about 2.55 V)
+                                |-> limiter (shunts VRECT above about 2.33 V)
                                 |-> reference (VREF, VSET, VTRIP, PBIAS)
                                 |-> regulator (error amplifier, pass device, trimmed divider) --> VOUT (100 pF off-macro)
                                 |-> power_good (VFB against VTRIP, VRECT against 1.3 VOUT) --> PG
@@ -49,7 +49,7 @@ A schematic run of every row beside the extracted one has not been made for the 
 | Layout | Size | Picture |
 |---|---|---|
 | rectifier | 227.0 x 126.2 um | doc/layout-rectifier.png |
-| regulator_core | 131.8 x 207.9 um | doc/layout-regulator_core.png |
+| regulator_core | 146.5 x 213.9 um | doc/layout-regulator_core.png |
 
 The crossings of the specification's ranges (slow transistors with fast passives and the reverse, each extreme at the far end of the rail) are run by `make crossings` outside CI and recorded in doc/crossings.rst. The design review, with the review of the two changes to the plan, is doc/design_review.rst, and design failures with their causes and fixes are under doc/notes/.
 
@@ -66,7 +66,7 @@ You need ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Magic and KLayout (w
 | `make signoff` | runs `signoff run signoff/quarel.toml` |
 | `make trim-table`, `make minimum-drive` | regenerate the committed trim codes and minimum drive |
 | `make layout` | draws the rectifier and the regulator core from their Magic scripts into build/layout/ |
-| `make extract` | extracts the rectifier and joins its fingers into build/extracted/rectifier_joined.spice, which both configurations simulate |
+| `make extract` | extracts both drawn cells and joins the fingers of each device and the segments of each resistor into build/extracted/CELL_joined.spice, which the configurations simulate |
 | `make pictures` | renders the two layouts into doc/layout-*.png |
 | `make crossings` | runs each block's shortest testbench at the crossing corners of benches/crossings.toml |
 | `.ci/run` | the CI job: tests, sign-off of every configuration, then the open items |
