@@ -94,11 +94,33 @@ def markdown(table, rows, schematic=None):
     return "\n".join(lines)
 
 
+def untrimmed(folder):
+    """Mean and 3 sigma of the untrimmed output error of each corner's regulation runs, mismatch samples included."""
+    found = {}
+    for log in sorted(Path(folder).glob("*/command.log")):
+        corner = next((name for name in CORNERS if log.parent.name.startswith(name + "_")), None)
+        if corner is None:
+            raise ResultsError(f"{log} names no corner")
+        values = [line.split("=", 1)[1] for line in log.read_text().splitlines() if line.startswith("untrimmed_error_pct =")]
+        if len(values) != 1:
+            raise ResultsError(f"{log} holds {len(values)} untrimmed errors")
+        found.setdefault(corner, []).append(float(values[0]))
+    if not found:
+        raise ResultsError(f"{folder} holds no regulation run")
+    spread = {}
+    for corner, values in found.items():
+        mean = sum(values) / len(values)
+        sigma = math.sqrt(sum((value - mean) ** 2 for value in values) / max(len(values) - 1, 1))
+        spread[corner] = (mean, 3 * sigma, len(values))
+    return spread
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", help="spec/values.csv of a sign-off run")
     parser.add_argument("--config", default="signoff/quarel.toml")
     parser.add_argument("--schematic", help="spec/values.csv of a run on the schematic cells")
+    parser.add_argument("--untrimmed", help="spec/regulation folder of the same run")
     args = parser.parse_args(argv)
     try:
         rows = specs(args.config)
@@ -111,6 +133,13 @@ def main(argv=None):
             print(f"results: {path}: {len(records)} values of {len(rows)} rows", file=sys.stderr)
             tables.append(worst(records, rows))
         print(markdown(tables[0], rows, tables[1] if len(tables) > 1 else None))
+        if args.untrimmed:
+            print()
+            print("| Untrimmed error | " + " | ".join(CORNERS) + " |")
+            print("|---|" + "---|" * len(CORNERS))
+            spread = untrimmed(args.untrimmed)
+            cells = [f"{spread[c][0]:.3g} ± {spread[c][1]:.3g} % ({spread[c][2]} runs)" if c in spread else "" for c in CORNERS]
+            print("| mean ± 3 sigma | " + " | ".join(cells) + " |")
     except (ResultsError, OSError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"quarel.results: {error}", file=sys.stderr)
         return 1

@@ -52,3 +52,22 @@ def test_schematic_columns():
     text = results.markdown(table, rows, table)
     assert "| Row | Limit | tt extracted | tt schematic |" in text
     assert "| output_accuracy | ≥ -8 and ≤ 8 % | -0.23 | -0.23 | -0.36 | -0.36 | 9.1 (missed) | 9.1 (missed) |" in text
+
+
+def test_untrimmed_spread(tmp_path):
+    print("the untrimmed error of every regulation run of a corner gives its mean and 3 sigma")
+    for name, value in (("tt_iload_10u_vdd_1.5", 1.0), ("tt_iload_10u_vdd_1.5_sample_1", 3.0), ("ss_cold_iload_10u_vdd_1.5", 2.0)):
+        (tmp_path / name).mkdir()
+        (tmp_path / name / "command.log").write_text(f"running regulation\nuntrimmed_error_pct = {value}\n")
+    spread = results.untrimmed(tmp_path)
+    assert spread["tt"][0] == pytest.approx(2.0)
+    assert spread["tt"][1] == pytest.approx(3 * 2 ** 0.5)
+    assert spread["ss_cold"][2] == 1
+
+
+def test_run_without_untrimmed_fails(tmp_path):
+    print("a regulation run that printed no untrimmed error")
+    (tmp_path / "tt_iload_10u_vdd_1.5").mkdir()
+    (tmp_path / "tt_iload_10u_vdd_1.5" / "command.log").write_text("running regulation\n")
+    with pytest.raises(results.ResultsError):
+        results.untrimmed(tmp_path)
