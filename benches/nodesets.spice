@@ -149,26 +149,3 @@
 .nodeset v(xsupply.xpower_good.ngood)={vdd - 0.017 + 0.05*hint_shift}
 .nodeset v(xsupply.xpower_good.nbar)=0
 .nodeset v(pg)={hint_vout}
-
-* power-good headroom detector
-* The divider taps are exact. The bias, tail, mirror and output hints are fitted over the three corners at 1.5, 2.0
-* and 3.0 V within about 30 mV. The flag and the hysteresis node sit at 0 V while the rail has headroom.
-.nodeset v(xsupply.xpower_good.up1)={12*vdd/13}
-.nodeset v(xsupply.xpower_good.up2)={11*vdd/13}
-.nodeset v(xsupply.xpower_good.tap)={10*vdd/13}
-.nodeset v(xsupply.xpower_good.low1)={9*vdd/13}
-.nodeset v(xsupply.xpower_good.low2)={8*vdd/13}
-.nodeset v(xsupply.xpower_good.low3)={7*vdd/13}
-.nodeset v(xsupply.xpower_good.low4)={6*vdd/13}
-.nodeset v(xsupply.xpower_good.low5)={5*vdd/13}
-.nodeset v(xsupply.xpower_good.low6)={4*vdd/13}
-.nodeset v(xsupply.xpower_good.low7)={3*vdd/13}
-.nodeset v(xsupply.xpower_good.low8)={2*vdd/13}
-.nodeset v(xsupply.xpower_good.low9)={vdd/13}
-.nodeset v(xsupply.xpower_good.hbias)={0.742 + 0.75*hint_shift - 0.044*(vdd - 2)}
-.nodeset v(xsupply.xpower_good.htail)={0.729 - 0.79*hint_shift + 0.672*(vdd - 2)}
-.nodeset v(xsupply.xpower_good.hdiode)={1.179 - 0.90*hint_shift + 1.025*(vdd - 2)}
-.nodeset v(xsupply.xpower_good.room)={vdd - 0.02}
-.nodeset v(xsupply.xpower_good.drop)=0
-.nodeset v(xsupply.xpower_good.nhold)=0
-.nodeset v(xsupply.xpower_good.filtered)={hint_vout}

@@ -27,3 +27,8 @@ ff_hot    2.79 V          2.30 V          2.37 V
 ========  ==============  ==============  ============
 
 At 1.2 times the minimum drive and 10 uA the rail now settles at the limiter, 2.35 V at ss_cold, where the shunt carries about 94 uA. Review cases C1 (load release on the link) and C7 (carrier return at twice the drive) were not rerun with this limiter.
+
+Outcome
+-------
+
+This limiter was withdrawn from the present version. In the CI run of commit 21919e5 on a clean clone, which had this limiter and the power-good headroom detector of the note on power good during a carrier gap, the carrier-gap testbench gave pg_wrong = 1 in the 10 uA gaps (tt at 1 us and 10 us, ss_cold at 1 us), which had given 0 before both changes. The cause was not traced before the version closed, so both changes were taken out together, and device_voltage_overdrive stays in signoff/pending. With the attempts in the notes on the reference start-up overshoot and on the limiter overdrive, this is the third recorded attempt at the row.

@@ -97,3 +97,8 @@ The runs are these:
 PG was also asserted in all 30 mismatch samples at 1.5 V and 0.5 mA at each of tt, ss_cold and ff_hot (``signoff sim signoff/quarel.toml regulation --corner tt,ss_cold,ff_hot --samples 30 --at vdd=1.5 --at iload=500u``).
 
 The detector adds about 2.9 uA of quiescent current: 2 uA of tail, 0.5 uA of bias and 0.38 uA in the divider at 2.0 V. startup_time at ss_cold already missed before the change. An exploratory copy of that run, made before the VOUT filter was added (which left the figure at 5.50 us), shows that the flag is clear from 1.9 us on, while VOUT dips to 0.945 V at 4.0 us and VFB passes VTRIP only near 5.2 us, so the detector does not hold PG low at the end of start-up. The 50 ns difference from the circuit without a detector was not traced further.
+
+Outcome
+-------
+
+The detector was withdrawn from the present version. In the CI run of commit 21919e5 on a clean clone, two mismatch samples at ss_cold (26 and 29) gave VOUT about 4.7% high at 1.5 V, where VRECT over VOUT is 1.30, right at the detector's trip point, and their regulation operating points fell back to a transient operating point, so output_accuracy_mismatch had no value there. The same run gave pg_wrong = 1 in the 10 uA gaps, with the lower limiter threshold of the note on the limiter at twice the minimum drive also in place. A trip ratio near 1.22, which leaves room for an output 8% high at 1.5 V, and hints that hold on both sides of the trip, are the next step. carrier_gap_power_good stays in signoff/pending.

@@ -5,10 +5,10 @@ QUAREL is a wirelessly powered supply macro for a medical implant in IHP SG13G2.
 ```
  coil 12 nH || 211 pF
    RFP, RFN --> rectifier --> VRECT (200 pF off-macro)
-                                |-> limiter (shunts VRECT above about 2.33 V)
+                                |-> limiter (shunts VRECT above about 2.55 V)
                                 |-> reference (VREF, VSET, VTRIP, PBIAS)
                                 |-> regulator (error amplifier, pass device, trimmed divider) --> VOUT (100 pF off-macro)
-                                |-> power_good (VFB against VTRIP, VRECT against 1.3 VOUT) --> PG
+                                |-> power_good (VFB against VTRIP) --> PG
 ```
 
 ## Cells
@@ -28,23 +28,43 @@ TRIM pins are static inputs tied to VRECT or VSS. Code 0 gives 0.9 times 1.1 V a
 
 ## Results
 
-The rectifier and the regulator core are simulated from their extracted layouts (Magic, capacitance only, the rectifier's fingers joined by `make extract`), and the limiter, reference, trim divider and power good from their schematics with estimated wire loads. `python3 -m quarel.results build/signoff/quarel/spec/values.csv` turns a sign-off run into a table with one column a corner, the worst figure over the row's points in each cell.
+The rectifier and the regulator core are simulated from their extracted layouts (Magic, capacitance only, joined by `make extract`), and the limiter, reference, trim divider and power good from their schematics with estimated wire loads.
 
-No CI run of the present tree has finished yet, so the per-corner table of CI is not given here. The figures below come from single-bench runs (`signoff sim CONFIG BENCH --corner C`) on the drawn cells, each named with its configuration.
+The table gives each row's worst figure over its points at each corner, from `signoff run signoff/quarel.toml -j 4` on commit e57fb07, whose circuits are those of this version (extracted rectifier and regulator core, 30 mismatch samples). It was not a CI run: it ran in the working tree beside other simulations and took 2005 s for the spec checks. A run of every row on the schematic cells beside the extracted one has not been made for this version, so the table has no schematic columns. `python3 -m quarel.results RUN/spec/values.csv --untrimmed RUN/spec/regulation` makes both tables, and `--schematic OTHER/spec/values.csv` adds schematic columns.
 
-| Row | Limit | tt | ss_cold | ff_hot | Run |
-|---|---|---|---|---|---|
-| rectifier_efficiency | at least 50% | 84.94% | 85.05% | 80.75% | signoff/rectifier.toml, extracted rectifier |
-| phase_margin (1.5 and 3.0 V, 10 uA and 0.5 mA) | at least 45 deg | 75.2 deg | 78.3 deg | 69.9 deg | signoff/regulator_core.toml, extracted core |
-| output_accuracy | within 8% | -0.23% | | | signoff/quarel.toml regulation, extracted core |
-| output_accuracy_mismatch (3 sigma, 30 samples) | within 8% | -5.26% | | | the same run |
-| startup_time | at most 5 us | | 2.61 us | | signoff/quarel.toml startup, extracted rectifier and core |
-| chain_regulation | within 8% | | -0.21% | | signoff/quarel.toml chain, schematic rectifier, extracted core |
-| carrier_gap_error (1 us gap, 0.5 mA) | within 8% | -0.20% | -2.98% | | signoff/quarel.toml carrier_gap, extracted rectifier and core |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| rectifier_efficiency | ≥ 50 % | 84.83 | 85.06 | 80.68 |
+| rectifier_efficiency_stretch (stretch) | ≥ 65 % | 84.83 |  |  |
+| output_accuracy | ≥ -8 and ≤ 8 % | -0.2297 | -0.3613 | 0.2082 |
+| output_accuracy_mismatch | ≥ -8 and ≤ 8 % | 6.487 | -7.168 | 6.158 |
+| line_rejection | ≥ 34 dB | 72.64 | 78.91 | 57.2 |
+| phase_margin | ≥ 45 deg | 74.94 | 78.15 | 69.52 |
+| startup_time | ≤ 5 us | 4.043 | 5.514 (missed) | 2.218 |
+| reference_startup | ≥ 0.7 and ≤ 1.1 V | 0.8926 | 0.9291 | 0.8565 |
+| quiescent_current | ≤ 20 uA | 11.01 |  |  |
+| quiescent_current_stretch (stretch) | ≤ 10 uA | 11.01 (missed) |  |  |
+| chain_minimum_drive | ≥ -8 and ≤ 8 % | 0.1041 |  |  |
+| minimum_drive | ≥ 1.5 and ≤ 1.55 V | 1.519 |  |  |
+| chain_regulation | ≥ -8 and ≤ 8 % | -0.08609 | -0.1932 | 0.06155 |
+| trim_table | ≤ 0 | 0 | 0 | 0 |
+| vset_ratio | ≥ 0.4975 and ≤ 0.5025 | 0.5 | 0.5 | 0.5 |
+| power_good_asserted | ≥ 1 | 1 | 1 | 1 |
+| loop_operating_point | ≥ -8 and ≤ 8 % | -0.2297 | -0.3613 | 0.2082 |
+| load_step_error | ≥ -8 and ≤ 8 % | -2.436 | -3.114 | 2.301 |
+| device_voltage_rectifier | ≤ 3 V | 2.232 | 2.245 | 2.238 |
+| device_voltage_overdrive | ≤ 3 V | 3.15 (missed) | 3.086 (missed) | 3.259 (missed) |
+| device_voltage_startup | ≤ 3 V | 2.56 | 2.565 | 2.538 |
+| carrier_gap_error | ≥ -8 and ≤ 8 % | -0.3023 | -3.535 | 0.9853 |
+| carrier_gap_power_good | ≤ 0 | 1 (missed) | 1 (missed) | 1 (missed) |
 
-The drawn cells have configurations of their own, which CI also runs: signoff/rectifier.toml (DRC, LVS and rectifier_efficiency on the extracted rectifier) and signoff/regulator_core.toml (DRC, LVS and phase_margin on the extracted core). Both pass DRC and LVS.
+The untrimmed error is what the same dies would give at the middle codes 7 and 8, from every regulation run of the extracted CI run, nominal points and 30 mismatch samples at four rail and load points together:
 
-A schematic run of every row beside the extracted one has not been made for the present circuits. The figures of the schematic-only CI run of 2026-12-22 are superseded by the reference and limiter changes since.
+| Untrimmed error | tt | ss_cold | ff_hot |
+|---|---|---|---|
+| mean ± 3 sigma | -0.661 ± 6.15 % (124 runs) | 3.39 ± 6.89 % (124 runs) | -4.37 ± 5.3 % (124 runs) |
+
+startup_time at ss_cold, device_voltage_overdrive and carrier_gap_power_good are missed, and are listed with their reasons and recorded attempts in signoff/pending. The stretch row on quiescent current is missed too, and gates nothing. The drawn cells have configurations of their own, which CI also runs: signoff/rectifier.toml (DRC, LVS and rectifier_efficiency on the extracted rectifier) and signoff/regulator_core.toml (DRC, LVS, phase_margin on the extracted core, and the planted layout fault). Both give SIGNOFF PASS.
 
 | Layout | Size | Picture |
 |---|---|---|
@@ -73,4 +93,4 @@ You need ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Magic and KLayout (w
 
 To run one testbench at one corner while you work, use `signoff sim signoff/quarel.toml BENCH --corner tt`.
 
-The last finished CI run on a clean clone, on the schematic cells, took 1769 s (30 minutes) on 8 cores. With the extracted rectifier the 10 us carrier-gap runs take far longer, and a CI run of the present tree had not finished after 30 minutes.
+No CI run of this version has finished on a clean clone. The last one, on commit 21919e5 (the same tree with a lower limiter threshold and a power-good headroom detector, both withdrawn since), had passed the tests, drawn, extracted and signed off both drawn cells (SIGNOFF PASS), and was past 34 minutes in signoff/quarel.toml, beside other simulations on the same 8 cores, when this version closed. Its carrier-gap runs took 4 to 7 minutes each, against more than 30 minutes with the unjoined extractions.
