@@ -24,6 +24,7 @@ xties vrect 0 t0 t1 t2 t3 trim_ties bit0={trim0} bit1={trim1} bit2={trim2} bit3=
 vgap_probe gap_probe 0 {gap}
 rgap_probe gap_probe 0 1meg
 .csparam rail_start = {vrect_start}
+.csparam gap_start = {tgap_start}
 * The step bound lets the steps grow while the carrier is off, and truncation error sets them while it runs.
 .tran 0.1n {tgap_start + gap + 5u} 0 0.5n
 
@@ -37,7 +38,7 @@ reset
 save v(vrect) v(vout) v(pg) v(gap_probe)
 run
 let gap = v(gap_probe)[0]
-let tgap = 1.5u
+let tgap = gap_start
 let tend = tgap + gap + 5u - 1n
 
 * settling before the gap
