@@ -41,6 +41,19 @@ xmcgb vcg vcg VSS VSS sg13_hv_nmos w=1u l=8u ng=1
 * indirect Miller capacitor
 xcc VOUT cgs cap_cmim w=26u l=26u
 
+* start-up drive below the window
+* While FB is below the window, SLOW turns on two aids, both balanced between the two sides of the output stage so that neither leaves an offset.
+* Half-unit sinks on CGS and on the cascode copy keep the common-gate device conducting while VOUT slews, so the amplifier can lift the pass gate as soon as the ramp ends. Left on in regulation they slowed the recovery from a load release.
+* The boost adds 3/4 of each diode current to its side. A full diode current gave 9% of overshoot at ff_hot.
+xmkeepa dpc vcg keepa VSS sg13_hv_nmos w=1u l=16u ng=1
+xmkeepb cgs vcg keepb VSS sg13_hv_nmos w=1u l=16u ng=1
+xmkswa keepa slow VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xmkswb keepb slow VSS VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xmna3 boosta da VSS VSS sg13_hv_nmos w=1.5u l=4u ng=1
+xmnb3 boostb db VSS VSS sg13_hv_nmos w=1.5u l=4u ng=1
+xmswa dpc slow boosta VSS sg13_hv_nmos w=1u l=0.5u ng=1
+xmswb cgs slow boostb VSS sg13_hv_nmos w=1u l=0.5u ng=1
+
 * clamp on the common-gate source
 * A fast VOUT ramp at start-up lifts CGS through the Miller capacitor and turns the common-gate device off, which left the pass gate at VRECT for about 1 us.
 * The diode stops CGS about 0.3 V above its normal level, where it carries no current in regulation.

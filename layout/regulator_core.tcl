@@ -233,15 +233,23 @@ set na [nmos 2 4 1 da da VSS VSS]
 set nb [nmos 2 4 1 db db VSS VSS]
 set na2 [nmos 2 4 1 dpc da VSS VSS]
 set nb2 [nmos 2 4 1 cgs db VSS VSS]
-lassign [row 2 [expr {$y + 1.0}] [list $dummy $na2 $nb2 $na $nb $nb2 $na2 $dummy]] rowwidth(2) top
+set na3 [nmos 1.5 4 1 boosta da VSS VSS]
+set nb3 [nmos 1.5 4 1 boostb db VSS VSS]
+lassign [row 2 [expr {$y + 1.0}] [list $dummy $na3 $na2 $nb2 $na $nb $nb2 $na2 $nb3 $dummy]] rowwidth(2) top
 set y [channel 2 $top]
 
-# Place the cascode, common gate and clamp
+# Place the cascode, common gate, their standing sinks, clamp and boost switches
 lassign [row 3 [expr {$y + 1.0}] [list \
     [nmos 8 1 2 dp vcg dpc VSS] \
     [nmos 8 1 2 gate vcg cgs VSS] \
+    [nmos 1 16 1 dpc vcg keepa VSS] \
+    [nmos 1 0.5 1 keepa slow VSS VSS] \
     [nmos 1 8 1 vcg vcg VSS VSS] \
-    [nmos 5 1 2 cgs cgs VSS VSS]]] rowwidth(3) top
+    [nmos 1 0.5 1 keepb slow VSS VSS] \
+    [nmos 1 16 1 cgs vcg keepb VSS] \
+    [nmos 5 1 2 cgs cgs VSS VSS] \
+    [nmos 1 0.5 1 dpc slow boosta VSS] \
+    [nmos 1 0.5 1 cgs slow boostb VSS]]] rowwidth(3) top
 set y [channel 3 $top]
 
 # Draw the input pair common-centroid over two rows in one tail well

@@ -30,3 +30,5 @@ Each of these was run in the same exploratory deck at tt and dropped.
 - A slope brake (a capacitor from VOUT into a diode mirror that pulls the gate up) had no effect below about 2 V/us, and the output stalled at 0.97 V.
 
 Note that the feedback tap itself lags a fast VOUT ramp by about 0.1 us (0.07 V at FB during a 1.8 V/us ramp). Any fix that makes VOUT slew faster than about 1 V/us therefore overshoots.
+
+The table above predates the minimum drive found on the extracted rectifier, at which the dip came back at ss_cold (5.5 us). The start-up aids switched by SLOW that mend it are described in the note on regulator start-up at ss_cold.

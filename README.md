@@ -30,46 +30,48 @@ TRIM pins are static inputs tied to VRECT or VSS. Code 0 gives 0.9 times 1.1 V a
 
 The rectifier and the regulator core are simulated from their extracted layouts (Magic, capacitance only, joined by `make extract`), and the limiter, reference, trim divider and power good from their schematics with estimated wire loads.
 
-The table gives each row's worst figure over its points at each corner, from `signoff run signoff/quarel.toml -j 4` on commit e57fb07, whose circuits are those of this version (extracted rectifier and regulator core, 30 mismatch samples). It was not a CI run: it ran in the working tree beside other simulations and took 2005 s for the spec checks. A run of every row on the schematic cells beside the extracted one has not been made for this version, so the table has no schematic columns. `python3 -m quarel.results RUN/spec/values.csv --untrimmed RUN/spec/regulation` makes both tables, and `--schematic OTHER/spec/values.csv` adds schematic columns.
+The table gives each row's worst figure over its points at each corner. The extracted columns come from `signoff run signoff/quarel.toml -j 8` (extracted rectifier and regulator core, 30 mismatch samples, 1406 s for the spec checks), and the schematic columns from `signoff sim signoff/quarel.toml BENCH... --schematic -j 8` over every bench, both run in the working tree of this version outside CI. `python3 -m quarel.results RUN/spec/values.csv --schematic OTHER/spec/values.csv --untrimmed RUN/spec/regulation` makes both tables.
 
-| Row | Limit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|
-| rectifier_efficiency | ≥ 50 % | 84.83 | 85.06 | 80.68 |
-| rectifier_efficiency_stretch (stretch) | ≥ 65 % | 84.83 |  |  |
-| output_accuracy | ≥ -8 and ≤ 8 % | -0.2297 | -0.3613 | 0.2082 |
-| output_accuracy_mismatch | ≥ -8 and ≤ 8 % | 6.487 | -7.168 | 6.158 |
-| line_rejection | ≥ 34 dB | 72.64 | 78.91 | 57.2 |
-| phase_margin | ≥ 45 deg | 74.94 | 78.15 | 69.52 |
-| startup_time | ≤ 5 us | 4.043 | 5.514 (missed) | 2.218 |
-| reference_startup | ≥ 0.7 and ≤ 1.1 V | 0.8926 | 0.9291 | 0.8565 |
-| quiescent_current | ≤ 20 uA | 11.01 |  |  |
-| quiescent_current_stretch (stretch) | ≤ 10 uA | 11.01 (missed) |  |  |
-| chain_minimum_drive | ≥ -8 and ≤ 8 % | 0.1041 |  |  |
-| minimum_drive | ≥ 1.5 and ≤ 1.55 V | 1.519 |  |  |
-| chain_regulation | ≥ -8 and ≤ 8 % | -0.08609 | -0.1932 | 0.06155 |
-| trim_table | ≤ 0 | 0 | 0 | 0 |
-| vset_ratio | ≥ 0.4975 and ≤ 0.5025 | 0.5 | 0.5 | 0.5 |
-| power_good_asserted | ≥ 1 | 1 | 1 | 1 |
-| loop_operating_point | ≥ -8 and ≤ 8 % | -0.2297 | -0.3613 | 0.2082 |
-| load_step_error | ≥ -8 and ≤ 8 % | -2.436 | -3.114 | 2.301 |
-| device_voltage_rectifier | ≤ 3 V | 2.232 | 2.245 | 2.238 |
-| device_voltage_overdrive | ≤ 3 V | 3.15 (missed) | 3.086 (missed) | 3.259 (missed) |
-| device_voltage_startup | ≤ 3 V | 2.56 | 2.565 | 2.538 |
-| carrier_gap_error | ≥ -8 and ≤ 8 % | -0.3023 | -3.535 | 0.9853 |
-| carrier_gap_power_good | ≤ 0 | 1 (missed) | 1 (missed) | 1 (missed) |
+| Row | Limit | tt extracted | tt schematic | ss_cold extracted | ss_cold schematic | ff_hot extracted | ff_hot schematic |
+|---|---|---|---|---|---|---|---|
+| rectifier_efficiency | ≥ 50 % | 84.83 | 84.76 | 85.06 | 84.92 | 80.68 | 80.75 |
+| rectifier_efficiency_stretch (stretch) | ≥ 65 % | 84.83 | 84.76 |  |  |  |  |
+| output_accuracy | ≥ -8 and ≤ 8 % | -0.2297 | -0.2297 | -0.3613 | -0.3613 | 0.2082 | 0.2082 |
+| output_accuracy_mismatch | ≥ -8 and ≤ 8 % | -6.788 | -4.913 | -7.47 | -5.491 | 6.307 | 4.543 |
+| line_rejection | ≥ 34 dB | 72.64 | 72.64 | 78.91 | 78.91 | 57.2 | 57.2 |
+| phase_margin | ≥ 45 deg | 74.27 | 76.96 | 77.59 | 79.63 | 68.67 | 72.47 |
+| startup_time | ≤ 5 us | 2.588 | 2.457 | 3.413 | 3.34 | 2.301 | 1.774 |
+| reference_startup | ≥ 0.7 and ≤ 1.1 V | 0.8926 | 0.8926 | 0.9291 | 0.9291 | 0.8565 | 0.8565 |
+| quiescent_current | ≤ 20 uA | 11.01 | 11.01 |  |  |  |  |
+| quiescent_current_stretch (stretch) | ≤ 10 uA | 11.01 (missed) | 11.01 (missed) |  |  |  |  |
+| chain_minimum_drive | ≥ -8 and ≤ 8 % | 0.1031 | 0.09891 |  |  |  |  |
+| minimum_drive | ≥ 1.5 and ≤ 1.55 V | 1.519 | 1.52 |  |  |  |  |
+| chain_regulation | ≥ -8 and ≤ 8 % | -0.08973 | -0.1396 | -0.1995 | -0.2261 | 0.06009 | 0.005545 |
+| trim_table | ≤ 0 | 0 | 0 | 0 | 0 | 0 | 0 |
+| vset_ratio | ≥ 0.4975 and ≤ 0.5025 | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 | 0.5 |
+| power_good_asserted | ≥ 1 | 1 | 1 | 1 | 1 | 1 | 1 |
+| loop_operating_point | ≥ -8 and ≤ 8 % | -0.2297 | -0.2297 | -0.3613 | -0.3613 | 0.2082 | 0.2082 |
+| load_step_error | ≥ -8 and ≤ 8 % | -2.444 | -2.076 | -3.378 | -2.679 | 2.064 | 1.775 |
+| device_voltage_rectifier | ≤ 3 V | 2.232 | 2.226 | 2.245 | 2.24 | 2.238 | 2.233 |
+| device_voltage_overdrive | ≤ 3 V | 3.13 (missed) | 3.162 (missed) | 3.082 (missed) | 3.09 (missed) | 3.264 (missed) | 3.292 (missed) |
+| device_voltage_startup | ≤ 3 V | 2.555 | 2.558 | 2.558 | 2.564 | 2.537 | 2.538 |
+| carrier_gap_error | ≥ -8 and ≤ 8 % | 0.9543 | 0.319 | 0.4251 | -0.9521 | 0.9181 | 0.4499 |
+| carrier_gap_power_good | ≤ 0 | 1 (missed) | 1 (missed) | 1 (missed) | 1 (missed) | 1 (missed) | 1 (missed) |
 
-The untrimmed error is what the same dies would give at the middle codes 7 and 8, from every regulation run of the extracted CI run, nominal points and 30 mismatch samples at four rail and load points together:
+The 3 sigma figures of output_accuracy_mismatch are larger on the extracted cells than on the schematic (-7.47% against -5.49% at ss_cold). The samples of the two runs are not the same dies (adding four devices to the regulator core changed the error of every sample), so part of the difference is the draw. Whether extraction itself adds spread has not been traced.
+
+The untrimmed error is what the same dies would give at the middle codes 7 and 8, from every regulation run of the extracted run, nominal points and 30 mismatch samples at four rail and load points together:
 
 | Untrimmed error | tt | ss_cold | ff_hot |
 |---|---|---|---|
-| mean ± 3 sigma | -0.661 ± 6.15 % (124 runs) | 3.39 ± 6.89 % (124 runs) | -4.37 ± 5.3 % (124 runs) |
+| mean ± 3 sigma | -0.848 ± 6.34 % (124 runs) | 3.17 ± 7.06 % (124 runs) | -4.52 ± 5.49 % (124 runs) |
 
-startup_time at ss_cold, device_voltage_overdrive and carrier_gap_power_good are missed, and are listed with their reasons and recorded attempts in signoff/pending. The stretch row on quiescent current is missed too, and gates nothing. The drawn cells have configurations of their own, which CI also runs: signoff/rectifier.toml (DRC, LVS and rectifier_efficiency on the extracted rectifier) and signoff/regulator_core.toml (DRC, LVS, phase_margin on the extracted core, and the planted layout fault). Both give SIGNOFF PASS.
+device_voltage_overdrive and carrier_gap_power_good are missed, and are listed with their reasons and recorded attempts in signoff/pending. The stretch row on quiescent current is missed too, and gates nothing. The drawn cells have configurations of their own, which CI also runs: signoff/rectifier.toml (DRC, LVS and rectifier_efficiency on the extracted rectifier) and signoff/regulator_core.toml (DRC, LVS, phase_margin on the extracted core, and the planted layout fault). Both give SIGNOFF PASS.
 
 | Layout | Size | Picture |
 |---|---|---|
 | rectifier | 227.0 x 126.2 um | doc/layout-rectifier.png |
-| regulator_core | 146.5 x 213.9 um | doc/layout-regulator_core.png |
+| regulator_core | 149.1 x 222.3 um | doc/layout-regulator_core.png |
 
 The crossings of the specification's ranges (slow transistors with fast passives and the reverse, each extreme at the far end of the rail) are run by `make crossings` outside CI and recorded in doc/crossings.rst. The design review, with the review of the two changes to the plan, is doc/design_review.rst, and design failures with their causes and fixes are under doc/notes/.
 
@@ -93,4 +95,4 @@ You need ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Magic and KLayout (w
 
 To run one testbench at one corner while you work, use `signoff sim signoff/quarel.toml BENCH --corner tt`.
 
-No CI run of this version has finished on a clean clone. The last one, on commit 21919e5 (the same tree with a lower limiter threshold and a power-good headroom detector, both withdrawn since), had passed the tests, drawn, extracted and signed off both drawn cells (SIGNOFF PASS), and was past 34 minutes in signoff/quarel.toml, beside other simulations on the same 8 cores, when this version closed. Its carrier-gap runs took 4 to 7 minutes each, against more than 30 minutes with the unjoined extractions.
+CI's wall time on a clean clone with 8 cores was 1126 s for the previous version (commit d05c4fb), which differs from this one in the regulator core's start-up aids.
