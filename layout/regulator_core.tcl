@@ -238,7 +238,7 @@ set nb3 [nmos 1.5 4 1 boostb db VSS VSS]
 lassign [row 2 [expr {$y + 1.0}] [list $dummy $na3 $na2 $nb2 $na $nb $nb2 $na2 $nb3 $dummy]] rowwidth(2) top
 set y [channel 2 $top]
 
-# Place the cascode, common gate, their standing sinks, clamp and boost switches
+# Place the cascode, common gate, clamp and the start-up sinks and switches
 lassign [row 3 [expr {$y + 1.0}] [list \
     [nmos 8 1 2 dp vcg dpc VSS] \
     [nmos 8 1 2 gate vcg cgs VSS] \

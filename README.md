@@ -95,4 +95,4 @@ You need ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Magic and KLayout (w
 
 To run one testbench at one corner while you work, use `signoff sim signoff/quarel.toml BENCH --corner tt`.
 
-CI's wall time on a clean clone with 8 cores was 1126 s for the previous version (commit d05c4fb), which differs from this one in the regulator core's start-up aids.
+CI's wall time on a clean clone with 8 cores was 1346 s for commit 8c68f91, whose circuits are those of this version. It ended with SIGNOFF OPEN for signoff/quarel.toml (every failure on the open list) and SIGNOFF PASS for both drawn cells.
