@@ -33,7 +33,7 @@ Other variants
 Each was run at ss_cold on an exploratory copy of the start-up deck (extracted cells with the change edited into the joined netlist) and dropped.
 
 - Sinks of a full unit (1u/8u) without the boost: 4.62 us at ss_cold, 3.49 us at tt.
-- The same sinks with a Miller capacitor of 23 um square instead of 26 um and no READY capacitor: 3.60 us at ss_cold, but it thins the phase margin it was sized for.
+- The same sinks with a Miller capacitor of 23 um square instead of 26 um and no READY capacitor: 3.60 us at ss_cold. It was dropped because it moves the compensation off its sizing, and its exploratory loop runs printed a phase that wrapped past 360 degrees, so they gave no margin to judge it by.
 - A boost of a full diode current (2u/4u): 3.28 us at ss_cold, with 8.8% overshoot at ff_hot.
 - A boost of half a diode current (1u/4u): 3.85 us at ss_cold.
 - A boost of 3/4 with full-unit sinks left on: 3.53 us at ss_cold, but the load release left VOUT 6.3% high 1 us after the edge at ss_cold (against -3.1% before).
