@@ -4,7 +4,6 @@ QUAREL whole chain
 .include circuits/regulator.spice
 .include benches/link.spice
 .include benches/trim_ties.spice
-.param iload=500u
 
 * link, macro, off-macro parts
 xlink rfp rfn link drive={drive_factor * drive_min} ton=0 trise=1n

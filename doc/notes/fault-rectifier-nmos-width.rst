@@ -50,4 +50,28 @@ The faults check runs the fault with ``signoff run signoff/quarel.toml --only fa
 Model
 -----
 
-The rail that the model fits at minimum drive, with and without the fault, is still to be recorded.
+The fault moves the model as well. The model bench fits the model from runs of the patched rectifier, so the weaker switches show in its fitted conductances, and the model's rail at minimum drive and 0.5 mA falls with the transistors' rail. Both columns come from ``signoff sim signoff/quarel.toml model --corner tt`` (extracted rectifier and regulator core), in the unpatched tree and in the patched copy.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Without the fault
+     - With the fault
+   * - rail of the fitted model (vrect_model_v)
+     - 1.5315 V
+     - 1.4758 V
+   * - rail of the transistors (vrect_transistor_v)
+     - 1.5189 V
+     - 1.4622 V
+   * - vrect_error_pct
+     - 0.83 %
+     - 0.93 %
+   * - P switch conductance (kon_p_ms_per_v)
+     - 15.4
+     - 13.5
+   * - N switch conductance (kon_n_ms_per_v)
+     - 16.1
+     - 8.34
+
+The fitted N switch conductance halves with the switch width. The model's rail falls by 56 mV, as the transistors' does by 57 mV, so model_agreement still holds with the fault and only minimum_drive catches it.
