@@ -7,7 +7,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 DRAWN := rectifier regulator_core
 
-.PHONY: all chain test deps signoff trim-table minimum-drive layout extract pictures crossings clean
+.PHONY: all chain test deps signoff trim-table minimum-drive model layout extract pictures crossings datasheet datasheet-transistor clean
 
 # Run the whole chain at the typical corner
 all: chain
@@ -32,9 +32,29 @@ trim-table:
 minimum-drive:
 	$(PYTHON) -m quarel.drive write
 
+# Compile the Verilog-A model, which the model bench loads
+model: build/model/quarel.osdi
+
+build/model/quarel.osdi: model/quarel.va
+	mkdir -p $(@D)
+	openvaf $< -o $@
+
+# Sweep the model's drive at each corner and load, with transistor spot checks
+# The record is written even when a point fails, and the failures are listed in it.
+sweeps: model extract
+	signoff sim benches/sweeps.toml sweep --corner tt,ss_cold,ff_hot -j 3 --out build/sweeps/run; \
+	status=$$?; $(PYTHON) -m quarel.sweeps collect build/sweeps/run && exit $$status
+
 # Run each block's shortest testbench at the crossings of the ranges
 crossings:
 	$(PYTHON) -m quarel.crossings
+
+# Make the datasheet curves, the efficiency curve from the sweep of make sweeps
+datasheet: deps
+	$(PYTHON) -m quarel.datasheet
+
+datasheet-transistor: deps
+	$(PYTHON) -m quarel.datasheet --part transistor
 
 # Draw the layouts from their scripts
 .SECONDEXPANSION:

@@ -50,6 +50,7 @@ let phase = 180 / pi * cph(loop_gain)
 let freq = real(frequency)
 let gain_1khz_db = 20 * log10(gain[0])
 echo "gain_1khz_db = $&gain_1khz_db"
+wrdata loop_gain.data db(loop_gain) phase
 
 * margin at every unity crossing
 let points = length(gain)

@@ -25,6 +25,7 @@ if time[last] < 5.999u
   echo "startup: transient stopped early"
   quit 1
 end
+wrdata startup.data v(vrect) v(vout) v(pg)
 
 * find the last moment out of the 8% band or with power good low
 let out = v(vout)

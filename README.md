@@ -23,8 +23,15 @@ QUAREL is a wirelessly powered supply macro for a medical implant in IHP SG13G2.
 | power_good | VRECT VSS VOUT VFB VTRIP PBIAS PG | circuits/power_good.spice |
 | regulator (level above the core and the divider) | VRECT VSS VSET FB VFB VOUT TRIM0 TRIM1 TRIM2 TRIM3 PBIAS | circuits/regulator.spice |
 | quarel (top level, FB joined to VFB) | RFP RFN VRECT VOUT PG TRIM0 TRIM1 TRIM2 TRIM3 VSS | circuits/quarel.spice |
+| quarel, behavioural model (Verilog-A) | RFP RFN VRECT VOUT PG VSS | model/quarel.va |
 
 TRIM pins are static inputs tied to VRECT or VSS. Code 0 gives 0.9 times 1.1 V and code 15 gives 1.1 times 1.1 V in steps of 1.33%. The code of each process corner is chosen once at 27 C, 2.0 V and 100 uA and kept in quarel/tables/trim.toml, which `make trim-table` regenerates. The minimum drive (the source amplitude of the link that gives about 1.52 V rectified at 0.5 mA at tt) is kept in quarel/tables/drive.toml, which `make minimum-drive` regenerates.
+
+The datasheet, doc/datasheet.rst, describes the macro as you would use it, with its pins, operating conditions, electrical characteristics and main curves.
+
+## Model
+
+model/quarel.va describes the whole macro in continuous time: four smooth switches whose conductance follows the coil voltage, the input capacitance, a trimmed target with output and dropout resistance, quiescent current and one pole at the loop's unity-gain frequency, and power good as a smooth step at 95% of the target. `make model` compiles it with OpenVAF into build/model/quarel.osdi. The model bench fits it at each corner from runs of that corner's blocks (the extracted rectifier alone on the link at 0.95 and 1.05 times the minimum drive and 0.45 and 0.55 mA, and the supply on a DC rail), none at the comparison point, then runs the model and the whole chain of transistors at the minimum drive and 0.5 mA and prints vrect_error_pct for the model_agreement row. doc/notes/model-fit.rst gives the equations, the fit and its results. `make sweeps` drives the fitted model over received power at each corner and load and reruns three points of each sweep on the transistors; doc/sweeps.rst holds its last record.
 
 ## Results
 
@@ -57,6 +64,9 @@ The table gives each row's worst figure over its points at each corner. The extr
 | device_voltage_startup | ≤ 3 V | 2.555 | 2.558 | 2.558 | 2.564 | 2.537 | 2.538 |
 | carrier_gap_error | ≥ -8 and ≤ 8 % | 0.9543 | 0.319 | 0.4251 | -0.9521 | 0.9181 | 0.4499 |
 | carrier_gap_power_good | ≤ 0 | 1 (missed) | 1 (missed) | 1 (missed) | 1 (missed) | 1 (missed) | 1 (missed) |
+| model_agreement | ≥ -5 and ≤ 5 % | 0.8309 |  | 3.853 |  | 0.8414 |  |
+
+The model_agreement row was added with the model, after the runs above. Its figures come from `signoff sim signoff/quarel.toml model --corner CORNER` on this version, with the extracted rectifier and regulator core. The model has no schematic column, because its transistor side is the extracted chain. At ss_cold the chain's own rail has not settled by the end of its run (signoff/pending, chain_settling_ss_cold), which accounts for most of the 3.85%.
 
 The 3 sigma figures of output_accuracy_mismatch are larger on the extracted cells than on the schematic (-7.47% against -5.49% at ss_cold). The samples of the two runs are not the same dies (adding four devices to the regulator core changed the error of every sample), so part of the difference is the draw. Whether extraction itself adds spread has not been traced.
 
@@ -77,7 +87,7 @@ The crossings of the specification's ranges (slow transistors with fast passives
 
 ## Tools
 
-You need ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Magic and KLayout (with its Python module, in `$PYTHON_EXE`), Python 3.11 with numpy and pytest, and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of the specification at tt, ss_cold and ff_hot. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in signoff/pending.
+You need ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Magic and KLayout (with its Python module, in `$PYTHON_EXE`), OpenVAF, Python 3.11 with numpy, pytest and matplotlib (requirements.txt, which `make test` installs), and `signoff`, the sign-off command installed on this machine. `signoff run` judges every row of the specification at tt, ss_cold and ff_hot. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is on the list of open items in signoff/pending.
 
 ## Use
 
@@ -87,6 +97,9 @@ You need ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Magic and KLayout (w
 | `make test` | installs the Python packages and runs the tests |
 | `make signoff` | runs `signoff run signoff/quarel.toml` |
 | `make trim-table`, `make minimum-drive` | regenerate the committed trim codes and minimum drive |
+| `make model` | compiles the Verilog-A model into build/model/quarel.osdi |
+| `make sweeps` | fits the model at every corner and sweeps it over received power at 10 uA, 0.1 mA and 0.5 mA, with transistor spot checks, into build/sweeps/ and doc/sweeps.rst (about 25 minutes on 3 cores) |
+| `make datasheet` | makes the datasheet's curves (doc/curve-*.png) from transistor runs and from the last `make sweeps`; `make datasheet-transistor` makes the transistor curves alone |
 | `make layout` | draws the rectifier and the regulator core from their Magic scripts into build/layout/ |
 | `make extract` | extracts both drawn cells and joins the fingers of each device and the segments of each resistor into build/extracted/CELL_joined.spice, which the configurations simulate |
 | `make pictures` | renders the two layouts into doc/layout-*.png |
