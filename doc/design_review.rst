@@ -49,7 +49,9 @@ working. Moderate findings put a margin or a corner at risk.
        drive.
      - serious
      - Weakly coupled link (k = 0.02), rail near 2.7 V in that case.
-     - startup bench (vrect_v printed), efficiency bench device voltages
+     - startup bench (vrect_v printed), efficiency bench device voltages,
+       the largest drive without overstress in the datasheet, and the
+       model's received-power sweep (make sweeps, doc/sweeps.rst)
    * - R5
      - AC coupling alone centres each NMOS gate on 0 V, so the off device
        sees 1.32 times the coil peak between gate and drain, over 3.0 V.
