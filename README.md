@@ -66,7 +66,7 @@ The table gives each row's worst figure over its points at each corner. The extr
 | carrier_gap_power_good | ≤ 0 | 1 (missed) | 1 (missed) | 1 (missed) | 1 (missed) | 1 (missed) | 1 (missed) |
 | model_agreement | ≥ -5 and ≤ 5 % | 0.8309 |  | 3.853 |  | 0.8414 |  |
 
-The model_agreement row was added with the model, after the runs above. Its figures come from `signoff sim signoff/quarel.toml model --corner CORNER` on this version, with the extracted rectifier and regulator core. The model has no schematic column, because its transistor side is the extracted chain. At ss_cold the chain's own rail has not settled by the end of its run (signoff/pending, chain_settling_ss_cold), which accounts for most of the 3.85%.
+The model_agreement row was added with the model. Its figures come from the clean-clone CI run of commit e0088a5 (`signoff run signoff/quarel.toml`, extracted rectifier and regulator core), which also gave every extracted figure of the table again, unchanged to the digits shown. The same figures came from `signoff sim signoff/quarel.toml model --corner CORNER` in the working tree. The model has no schematic column, because its transistor side is the extracted chain. At ss_cold the chain's own rail has not settled by the end of its run (signoff/pending, chain_settling_ss_cold). A copy of the chain testbench run for 10 us gave 1.3606 V there, against 1.3244 V at 4 us, and the model's 1.3754 V lies 1.1% above the longer run (doc/notes/model-fit.rst).
 
 The 3 sigma figures of output_accuracy_mismatch are larger on the extracted cells than on the schematic (-7.47% against -5.49% at ss_cold). The samples of the two runs are not the same dies (adding four devices to the regulator core changed the error of every sample), so part of the difference is the draw. Whether extraction itself adds spread has not been traced.
 
@@ -108,4 +108,4 @@ You need ngspice 45 with the IHP SG13G2 PDK under PDK_ROOT, Magic and KLayout (w
 
 To run one testbench at one corner while you work, use `signoff sim signoff/quarel.toml BENCH --corner tt`.
 
-CI's wall time on a clean clone with 8 cores was 1346 s for commit 8c68f91, whose circuits are those of this version. It ended with SIGNOFF OPEN for signoff/quarel.toml (every failure on the open list) and SIGNOFF PASS for both drawn cells.
+CI's wall time on a clean clone with 8 cores was 842 s for commit e0088a5, whose circuits, benches and configurations are those of this version (1346 s for commit 8c68f91, before the model, in an earlier session; what made the earlier run longer was not measured). It ended with SIGNOFF OPEN for signoff/quarel.toml (every failure on the open list) and SIGNOFF PASS for both drawn cells.
