@@ -6,7 +6,7 @@ The first run of ``make sweeps`` recorded no point at ss_cold. Every load failed
 Cause
 -----
 
-At light load the rail holds the peak of the link's start-up beat between the two coupled tanks, and then settles with a time constant of about 1.5 us, set by the 200 pF reservoir and the slope of the switches' soft turn-on. Runs of 3 us, each restarted from the last rail, excite the beat again and never reach the window settled. At 0.5 mA and 0.7 times the minimum drive the rail also collapses below VOUT, because the ideal load sink then draws more than the link delivers, so the efficiency code rejects the point. The sweep stopped a load at its first failure, so one unsettled point lost the whole sweep.
+At light load the rail settles slowly. Four successive runs of 3 us at ss_cold, 10 uA and 0.7 times the minimum drive, each started from the last rail, ended at 1.210, 1.252, 1.260 and 1.261 V, and each still rose by about 2 mV across its window. The time constant estimated from the 200 pF reservoir and the slope of the switches' turn-on near 20 uA is about 1.5 us, and each restart begins the link's envelope again from zero. At 0.5 mA and 0.7 times the minimum drive the rail also collapses below VOUT, because the ideal load sink then draws more than the link delivers, so the efficiency code rejects the point. The sweep stopped a load at its first failure, so one unsettled point lost the whole sweep.
 
 Fix
 ---
