@@ -1,7 +1,6 @@
 """Datasheet curves"""
 
 import argparse
-import csv
 import math
 import subprocess
 import sys
@@ -14,6 +13,8 @@ import matplotlib
 import matplotlib.pyplot as pyplot
 import numpy
 from matplotlib.lines import Line2D
+
+from quarel import sweeps
 
 matplotlib.use("Agg")
 
@@ -28,7 +29,6 @@ STYLES = ("-", "--", ":")
 SIZE = (6, 3.5)
 DPI = 100
 
-SWEEP_COLUMNS = ("corner", "iload_a", "drive_v", "received_power_w", "vrect_v", "vout_v", "pg_v", "efficiency_pct")
 LOADS = (10e-6, 500e-6)
 RAILS = (1.5, 2.0, 3.0)
 LOOP_RAIL = 2.0
@@ -157,31 +157,10 @@ def read_startup(folder):
 
 def read_sweeps(path):
     """Rows of the received-power sweep, each with its corner and numbers."""
-    path = Path(path)
-    if not path.is_file():
-        raise DatasheetError(f"{path} is missing; it is written by make sweeps")
-    with path.open(newline="") as handle:
-        reader = csv.reader(handle)
-        header = next(reader, None)
-        if header is None or tuple(name.strip() for name in header) != SWEEP_COLUMNS:
-            raise DatasheetError(f"{path} has the header {header}, not {','.join(SWEEP_COLUMNS)}")
-        rows = []
-        for fields in reader:
-            if not fields or not "".join(fields).strip():
-                continue
-            where = f"{path}:{reader.line_num}"
-            if len(fields) != len(SWEEP_COLUMNS):
-                raise DatasheetError(f"{where} has {len(fields)} fields, {len(SWEEP_COLUMNS)} expected")
-            corner = fields[0].strip()
-            if not corner:
-                raise DatasheetError(f"{where} has no corner")
-            try:
-                values = [float(field) for field in fields[1:]]
-            except ValueError:
-                raise DatasheetError(f"{where} is not numbers: {','.join(fields)}") from None
-            if not all(math.isfinite(value) for value in values):
-                raise DatasheetError(f"{where} is not finite")
-            rows.append(dict(zip(SWEEP_COLUMNS, [corner] + values)))
+    try:
+        rows = sweeps.read_csv(path, sweeps.SWEEP_COLUMNS)
+    except sweeps.SweepError as error:
+        raise DatasheetError(str(error)) from None
     if not rows:
         raise DatasheetError(f"{path} has no rows")
     return rows

@@ -15,21 +15,27 @@ class EfficiencyError(Exception):
     pass
 
 
-def read_record(path):
-    # read the wrdata table
+def read_table(path, columns, error=EfficiencyError):
+    """Read a wrdata table whose header names its columns, raising error when it is missing or garbled."""
     if not os.path.isfile(path):
-        raise EfficiencyError(f"record {path} is missing")
+        raise error(f"record {path} is missing")
     try:
         with open(path) as handle:
-            header = handle.readline().split()
+            header = tuple(handle.readline().split())
             rows = numpy.loadtxt(handle, ndmin=2)
-    except ValueError as error:
-        raise EfficiencyError(f"record {path} is garbled: {error}") from None
-    if tuple(header) != COLUMNS or rows.shape[1] != len(COLUMNS):
-        raise EfficiencyError(f"record {path} is garbled: columns {header}")
+    except ValueError as problem:
+        raise error(f"record {path} is garbled: {problem}") from None
+    if header != tuple(columns) or rows.shape[1] != len(columns):
+        raise error(f"record {path} is garbled: columns {' '.join(header)}")
+    if len(rows) < 2:
+        raise error(f"record {path} has fewer than two rows")
     if not numpy.all(numpy.isfinite(rows)):
-        raise EfficiencyError(f"record {path} is garbled: values not finite")
+        raise error(f"record {path} is garbled: values not finite")
     return rows
+
+
+def read_record(path):
+    return read_table(path, COLUMNS)
 
 
 def integrate(values, time):

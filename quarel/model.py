@@ -14,7 +14,7 @@ os.environ.setdefault("OPENBLAS_NUM_THREADS", "1")
 
 import numpy
 
-from quarel import run, tables
+from quarel import efficiency, run, tables
 
 PERIOD = 10e-9
 FIT_CYCLES = 10
@@ -94,22 +94,7 @@ class Record:
 
 def read_table(path, columns):
     """Read a wrdata table with named columns."""
-    path = Path(path)
-    if not path.is_file():
-        raise ModelError(f"record {path.name} is missing")
-    try:
-        with path.open() as handle:
-            header = tuple(handle.readline().split())
-            rows = numpy.loadtxt(handle, ndmin=2)
-    except ValueError as error:
-        raise ModelError(f"record {path.name} is garbled: {error}") from None
-    if header != tuple(columns) or rows.shape[1] != len(columns):
-        raise ModelError(f"record {path.name} is garbled: columns {' '.join(header)}")
-    if len(rows) < 2:
-        raise ModelError(f"record {path.name} has fewer than two rows")
-    if not numpy.all(numpy.isfinite(rows)):
-        raise ModelError(f"record {path.name} is garbled: values not finite")
-    return rows
+    return efficiency.read_table(path, columns, ModelError)
 
 
 def whole_cycles(rows, cycles, period=PERIOD):

@@ -30,6 +30,7 @@ SWEEP_COLUMNS = ("corner", "iload_a", "drive_v", "received_power_w", "vrect_v", 
 SPOT_COLUMNS = ("corner", "iload_a", "drive_v", "vrect_model_v", "vrect_transistor_v", "vout_model_v",
                 "vout_transistor_v")
 FAILURE_COLUMNS = ("corner", "iload_a", "drive_v", "run", "reason")
+TEXT_COLUMNS = ("corner", "run", "reason")
 OUT = Path("build/sweeps")
 RECORD_DOC = Path("doc/sweeps.rst")
 COMMAND = "make sweeps"
@@ -147,22 +148,37 @@ def write_csv(path, columns, rows):
 
 
 def read_csv(path, columns):
+    """Rows of a sweep record, with every column but the text ones as numbers."""
     path = Path(path)
     if not path.is_file():
-        raise SweepError(f"{path} is missing")
+        raise SweepError(f"{path} is missing; it is written by make sweeps")
+    rows = []
     with open(path, newline="") as handle:
-        reader = csv.DictReader(handle)
-        if tuple(reader.fieldnames or ()) != columns:
-            raise SweepError(f"{path} is garbled: columns {reader.fieldnames}")
-        rows = list(reader)
-    for row in rows:
-        for key in columns:
-            if key in ("corner", "run", "reason"):
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None or tuple(name.strip() for name in header) != tuple(columns):
+            raise SweepError(f"{path} has the header {header}, not {','.join(columns)}")
+        for fields in reader:
+            if not "".join(fields).strip():
                 continue
-            try:
-                row[key] = float(row[key])
-            except (TypeError, ValueError):
-                raise SweepError(f"{path} is garbled: {key} is {row[key]!r}") from None
+            where = f"{path}:{reader.line_num}"
+            if len(fields) != len(columns):
+                raise SweepError(f"{where} has {len(fields)} fields, {len(columns)} expected")
+            row = {}
+            for key, field in zip(columns, fields):
+                field = field.strip()
+                if key in TEXT_COLUMNS:
+                    row[key] = field
+                    continue
+                try:
+                    row[key] = float(field)
+                except ValueError:
+                    raise SweepError(f"{where} is not numbers: {','.join(fields)}") from None
+                if not math.isfinite(row[key]):
+                    raise SweepError(f"{where} is not finite")
+            if not row["corner"]:
+                raise SweepError(f"{where} has no corner")
+            rows.append(row)
     return rows
 
 

@@ -3,7 +3,7 @@
 import numpy
 import pytest
 
-from quarel import datasheet
+from quarel import datasheet, sweeps
 
 PNG = b"\x89PNG\r\n\x1a\n"
 
@@ -38,7 +38,7 @@ def output_run(folder, slope=2.0):
     return folder
 
 
-def sweep_csv(path, rows=None, header=",".join(datasheet.SWEEP_COLUMNS)):
+def sweep_csv(path, rows=None, header=",".join(sweeps.SWEEP_COLUMNS)):
     # write two corners and two loads, efficiency rising with received power
     if rows is None:
         rows = []
@@ -158,7 +158,7 @@ def test_load_sweep_of_wrong_span_raises(tmp_path):
 ])
 def test_garbled_sweep_raises(tmp_path, header, rows, words):
     print(f"garbled sweep: {words}")
-    header = header or ",".join(datasheet.SWEEP_COLUMNS)
+    header = header or ",".join(sweeps.SWEEP_COLUMNS)
     path = sweep_csv(tmp_path / "sweeps.csv", rows, header)
     with pytest.raises(datasheet.DatasheetError, match=words):
         datasheet.read_sweeps(path)

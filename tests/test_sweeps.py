@@ -48,7 +48,7 @@ def test_garbled_record_fails(tmp_path):
     rows = [point(1.5, 3.0)]
     rows[0]["vrect_v"] = "none"
     sweeps.write_csv(path, sweeps.SWEEP_COLUMNS, rows)
-    with pytest.raises(sweeps.SweepError, match="garbled"):
+    with pytest.raises(sweeps.SweepError, match="not numbers"):
         sweeps.read_csv(path, sweeps.SWEEP_COLUMNS)
 
 
@@ -57,7 +57,7 @@ def test_record_with_other_columns_fails(tmp_path):
     path = tmp_path / "sweep_tt.csv"
     with open(path, "w", newline="") as handle:
         csv.writer(handle).writerow(sweeps.SPOT_COLUMNS)
-    with pytest.raises(sweeps.SweepError, match="columns"):
+    with pytest.raises(sweeps.SweepError, match="header"):
         sweeps.read_csv(path, sweeps.SWEEP_COLUMNS)
 
 
