@@ -292,7 +292,7 @@ The corners are tt (27 C), ss_cold (ss transistors, wcs passives, 0 C) and ff_ho
      - %
      - model bench, model against extracted rectifier and core
 
-"Extracted core" means the regulator core extracted and the reference, trim divider and power good schematic. The device voltages are the largest gate-source, gate-drain and drain-source voltages of the rectifier, limiter and pass devices, which the PDK's sg13_hv models limit to 3.0 V. Power good was asserted at every regulation point (VRECT 1.5 and 3.0 V, 10 uA and 0.5 mA, every corner, sign-off run).
+"Extracted core" means the regulator core extracted and the reference, trim divider and power good schematic. The device voltages are the largest gate-source, gate-drain and drain-source voltages of the rectifier, limiter and pass devices, which the PDK's sg13_hv models limit to 3.0 V. On the nominal die, power good was asserted at every regulation point (VRECT 1.5 and 3.0 V, 10 uA and 0.5 mA, every corner, sign-off run). A die with mismatch can hold PG low while its output is inside its band: see amplifier_offset_mismatch under `Limits that are not met`_.
 
 The untrimmed output error is what the same dies give at the middle codes 7 and 8. It is taken from every regulation run of the sign-off run (nominal die and 30 mismatch samples at the four rail and load points, 124 runs a corner, extracted core).
 
@@ -505,11 +505,17 @@ The rectifier and the regulator core are drawn in Magic from the PDK's device ge
 Limits that are not met
 -----------------------
 
-Two rows of the specification and one stretch row are not met. They are listed as open items of the sign-off configuration and printed as unmet in every sign-off run.
+Five rows of the sign-off configuration and one stretch row are not met: device_voltage_overdrive, carrier_gap_power_good, load_release_peak, load_step_dip and amplifier_offset_mismatch, and the stretch row on quiescent current. They are listed as open items of the sign-off configuration, with their reasons, and printed as unmet in every sign-off run.
 
 Device voltage at twice the minimum drive (device_voltage_overdrive, limit 3.0 V). At twice the minimum drive and 10 uA, the largest device voltage during start-up is 3.13 V at tt, 3.08 V at ss_cold and 3.26 V at ff_hot (sign-off run, extracted rectifier and core). The limiter holds the settled rail below 2.6 V, but during start-up the reference overshoots, so the limiter threshold is briefly higher and the rail runs past it. Three attempts to close this are recorded in the design notes (Reference start-up overshoot, Rail limiter at twice the drive, Rail limiter at twice the minimum drive). Keep the drive at or below the largest drive given above.
 
 Power good in a carrier gap (carrier_gap_power_good). When the carrier stops at 0.5 mA, PG stays high while VOUT falls more than 10% below 1.1 V, at every corner (sign-off run, extracted rectifier and core). The reservoir drains at 2.5 V/us, VTRIP sags with the reference as the rail collapses, and the comparator needs about 0.2 us to release. PG therefore falls only with VOUT itself. Do not rely on PG to warn you of a carrier gap at full load.
+
+Load release (load_release_peak, limit 10% above the settled output). A load release from 0.5 mA to 10 uA with a 10 ns edge lifts VOUT 23.2 to 29.7% above its settled value: 26.3% at tt, 29.7% at ss_cold and 23.5% at ff_hot, at 1.5 V, and 0.1 to 0.5 percentage points less at 3.0 V (sign-off run, extracted core). The class-A output stage lifts the pass gate with about 1 uA. The error 1 us after the release meets the 8% band (load_step_error). The recorded attempts are in the design note Regulator release boost.
+
+Load step (load_step_dip, limit 10% below the settled output). A load step from 10 uA to 0.5 mA with a 10 ns edge dips VOUT 12.9 to 14.8% below its settled value: 13.9% at tt, 13.4% at ss_cold and 14.8% at ff_hot, at 1.5 V, and 0.4 to 0.5 percentage points less at 3.0 V (sign-off run, extracted core). The common-gate device's source, tied to VOUT by the Miller capacitor, must fall about 0.1 V before the pass gate turns. The recorded attempts are in the design notes Regulator release boost and Error amplifier offset.
+
+Amplifier offset (amplifier_offset_mismatch, limit mean plus and minus 3 sigma within 9 mV over 30 mismatch samples). The error amplifier's offset at FB (VFB minus VSET at the regulation point) spans -31.4 to +30.1 mV as mean plus and minus 3 sigma over every corner, rail and load; the worst figures are -27.5 mV at tt, -31.4 mV at ss_cold and +23.8 mV at ff_hot (sign-off run, extracted core). It comes from the 8 um2 NMOS mirrors of the amplifier, whose error the source resistors multiply by about 2.5. The offset can leave a die's regulation point below its PG assert point (VFB minus VTRIP at the regulation point, mean less 3 sigma -8.3 mV in the sign-off run, at ss_cold, 3.0 V and 0.5 mA; -5.3 mV at tt and -0.5 mV at ff_hot). Such a die, whose output is still inside its accuracy band, asserts PG only if the start-up overshoot carries VOUT past the assert point, and once a load step or a dip releases PG, PG stays low. In the sign-off run the same one die of 30 at tt and at ss_cold regulates below its assert point at every rail and load, by up to 1.4 mV and 3.7 mV at FB. The margin is the regulation bench's pg_margin_mv, which it prints in every sample and which no row reads. power_good_asserted reads PG at an operating point on the nominal die, where the hysteresis holds PG high, so it does not show this. If your system waits for PG before it starts, allow for a die that never asserts it.
 
 Quiescent current, stretch (quiescent_current_stretch, limit 10 uA). The quiescent current at tt is 11.01 uA against the stretch limit of 10 uA (sign-off run). The binding limit of 20 uA is met.
 
@@ -517,7 +523,6 @@ The Verilog-A model agrees with the transistors on VRECT at the minimum drive an
 
 Other behaviour that you should know about is recorded as open items but breaks no row:
 
-* A load step from 0.5 mA to 10 uA lifts VOUT by 23 to 30% for about 0.5 us (sign-off run, extracted cells). The error 1 us after the step meets the 8% band.
 * On the link, a load release from 0.5 mA to 10 uA lets the rail run about 0.3 V past the limiter threshold, and the devices reached 3.08 V at ss_cold and 1.45 times the minimum drive (exploratory run, no testbench yet).
 * After a 1 us carrier gap at twice the minimum drive, the devices reached 3.73 V at ss_cold, because the limiter's shunt gate is at VSS when the carrier returns (exploratory run, no testbench yet).
 * The limiter threshold spreads by about 27 mV (1 sigma) over 30 mismatch samples (exploratory DC sweep, no testbench yet).

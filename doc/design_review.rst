@@ -6,7 +6,7 @@ specification and the plan. Each finding below gives the case that failed, how
 serious it is, what was changed and which bench or run now covers it. A
 second set of cases (R17 to R19) was found later by reading the plan, and
 a third (R20 to R28) by running the first cut of the circuit on the schematic, and a
-fourth (R29 to R38) by runs of decks outside the project's own on a clean clone
+fourth (R29 to R39) by runs of decks outside the project's own on a clean clone
 and by reading the records of a clean-clone CI run.
 
 Serious findings make a binding row fail or stop a circuit or bench from
@@ -320,6 +320,13 @@ working. Moderate findings put a margin or a corner at risk.
        twice. The bench now settles at 1.5, 2.0 and 3.0 V at every corner
        (doc/notes/efficiency-drift.rst).
      - efficiency bench
+   * - R39
+     - The datasheet said PG was asserted at every regulation point, but an
+       in-band die regulating below its assert point holds PG low after a
+       step.
+     - moderate
+     - Narrowed to the nominal die; the margin is quoted.
+     - doc/datasheet.rst, with R31
 
 Changes to the plan
 -------------------
