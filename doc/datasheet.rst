@@ -515,7 +515,7 @@ Load release (load_release_peak, limit 10% above the settled output). A load rel
 
 Load step (load_step_dip, limit 10% below the settled output). A load step from 10 uA to 0.5 mA with a 10 ns edge dips VOUT 12.9 to 14.8% below its settled value: 13.9% at tt, 13.4% at ss_cold and 14.8% at ff_hot, at 1.5 V, and 0.4 to 0.5 percentage points less at 3.0 V (sign-off run, extracted core). The common-gate device's source, tied to VOUT by the Miller capacitor, must fall about 0.1 V before the pass gate turns. The recorded attempts are in the design notes Regulator release boost and Error amplifier offset.
 
-Amplifier offset (amplifier_offset_mismatch, limit mean plus and minus 3 sigma within 9 mV over 30 mismatch samples). The error amplifier's offset at FB (VFB minus VSET at the regulation point) spans -31.4 to +30.1 mV as mean plus and minus 3 sigma over every corner, rail and load; the worst figures are -27.5 mV at tt, -31.4 mV at ss_cold and +23.8 mV at ff_hot (sign-off run, extracted core). It comes from the 8 um2 NMOS mirrors of the amplifier, whose error the source resistors multiply by about 2.5. The offset can leave a die's regulation point below its PG assert point (VFB minus VTRIP at the regulation point, mean less 3 sigma -8.3 mV in the sign-off run, at ss_cold, 3.0 V and 0.5 mA; -5.3 mV at tt and -0.5 mV at ff_hot). Such a die, whose output is still inside its accuracy band, asserts PG only if the start-up overshoot carries VOUT past the assert point, and once a load step or a dip releases PG, PG stays low. In the sign-off run the same one die of 30 at tt and at ss_cold regulates below its assert point at every rail and load, by up to 1.4 mV and 3.7 mV at FB. The margin is the regulation bench's pg_margin_mv, which it prints in every sample and which no row reads. power_good_asserted reads PG at an operating point on the nominal die, where the hysteresis holds PG high, so it does not show this. If your system waits for PG before it starts, allow for a die that never asserts it.
+Amplifier offset (amplifier_offset_mismatch, limit mean plus and minus 3 sigma within 9 mV over 30 mismatch samples). The error amplifier's offset at FB (VFB minus VSET at the regulation point) spans -31.4 to +30.1 mV as mean plus and minus 3 sigma over every corner, rail and load; the worst figures are -27.5 mV at tt, -31.4 mV at ss_cold and +23.8 mV at ff_hot (sign-off run, extracted core). It comes from the 8 um2 NMOS mirrors of the amplifier, whose error the source resistors multiply by about 2.5. The offset can leave a die's regulation point below its PG assert point (VFB minus VTRIP at the regulation point, mean less 3 sigma -8.3 mV in the sign-off run, extracted core, at ss_cold, 3.0 V and 0.5 mA; -5.3 mV at tt and -0.5 mV at ff_hot). Such a die, whose output is still inside its accuracy band, asserts PG only if the start-up overshoot carries VOUT past the assert point, and once a load step or a dip releases PG, PG stays low. In the sign-off run the same one die of 30 at tt and at ss_cold regulates below its assert point at every rail and load, by up to 1.4 mV and 3.7 mV at FB. The margin is the regulation bench's pg_margin_mv, which it prints in every sample and which no row reads. power_good_asserted reads PG at an operating point on the nominal die, where the hysteresis holds PG high, so it does not show this. If your system waits for PG before it starts, allow for a die that never asserts it.
 
 Quiescent current, stretch (quiescent_current_stretch, limit 10 uA). The quiescent current at tt is 11.01 uA against the stretch limit of 10 uA (sign-off run). The binding limit of 20 uA is met.
 

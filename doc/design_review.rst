@@ -326,7 +326,8 @@ working. Moderate findings put a margin or a corner at risk.
        step.
      - moderate
      - Narrowed to the nominal die; the margin is quoted.
-     - doc/datasheet.rst, with R31
+     - regulation bench, pg_margin_mv in every sample (sign-off run), quoted in
+       doc/datasheet.rst; open with R31
 
 Changes to the plan
 -------------------
